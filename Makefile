@@ -1,0 +1,52 @@
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+.PHONY: all venv rtl tables function test signoff check clean
+
+all: venv rtl
+
+# PYTHON ENVIRONMENT
+# The kawmon package runs from the project root, where signoff starts its post scripts.
+$(PYTHON): requirements.txt pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(PYTHON)
+
+venv: $(PYTHON)
+
+# SEQUENCER FOR D_COSIM
+build/rtl/kawmon_seq.vvp: rtl/kawmon_seq.sv rtl/kawmon_seq_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s kawmon_seq_cosim $^
+
+rtl: build/rtl/kawmon_seq.vvp
+
+# SIZING TABLES
+tables:
+	$(PYTHON_BASE) scripts/sweep_tables.py --corner tt --vdd 1.8
+	$(PYTHON_BASE) scripts/sweep_tables.py --corner ss --vdd 1.62
+	$(PYTHON_BASE) scripts/sweep_tables.py --corner ff --vdd 1.98
+
+# MAIN JOB
+function: all
+	signoff sim signoff/kawmon.toml function --corner tt
+
+# TESTS
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run -j $(JOBS) $$config || exit 1; \
+	done
+
+check: test signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+.subckt kawmon_peak_pos in hold reset vrest nbias vdd vss
+
+* RESET INPUT
+xinv1n reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one gate load on the pin
+xinv1p reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about twice the n width for even edges
+xinv2n reset_on reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives three gates
+xinv2p reset_on reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about twice the n width for even edges
+
+* The kick follows two more stages, with a long channel in the third, so that the preset switch is off before the hold is pushed.
+xinv3n kick_b reset_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow stage for the delay
+xinv3p kick_b reset_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches the slow n stage
+xinv4n kick kick_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives the kick capacitor
+xinv4p kick kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about twice the n width for even edges
+
+* TAIL
+xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 6 uA each from the 2 uA reference
+xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ repeated, not m, for separate mismatch
+xtail3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ repeated, not m, for separate mismatch
+xtail4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ repeated, not m, for separate mismatch
+
+* INPUT PAIR AND MIRROR
+* The hold side of the pair is 1.5 times wider to pull the settled hold about 30 mV down.
+* The short pass devices already conduct near the mirror output level, so a balanced pair leaves the hold 30 to 60 mV above in.
+xpair_hold mirror hold tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ strong inversion lowers the output floor
+xpair_in drive in tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.5 times narrower than the hold side
+xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ L of 0.5 um for output resistance
+xload_out drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches the diode load
+
+* ZERO AT THE DRIVER
+xrzero drive zero vss sky130_fd_pr__res_high_po w=1 l=40  $ about 13 kohm
+xczero zero vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF
+
+* PASS PAIR
+xrdegen vdd source vss sky130_fd_pr__res_high_po w=1 l=5  $ about 2 kohm, bounds the pass current
+xpass_outer middle drive source vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 31 uA at ss_cold with the OTA output on its floor
+xpass_inner hold drive middle vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ same size as the outer device
+xshunt middle drive vrest vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ regular threshold, off before the pass conducts
+
+* RESET CLAMP AND PRESET
+xclamp drive reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ outruns the 25 uA tail
+xpreset hold reset_on vrest vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ low threshold for 1 V at ss_cold
+xkick hold kick sky130_fd_pr__cap_mim_m3_1 w=2 l=1.6  $ 6.4 fF, about 40 mV at 1.8 V
+
+* HOLD
+xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  $ 0.25 pF
+chold_wire hold vss 5f  $ estimated wire load
+cdrive_wire drive vss 3f  $ estimated wire load
+
+.ends kawmon_peak_pos

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the specification
+and the plan. They worked concrete cases through it and reported the faults they could show.
+Every figure in the first table is a hand calculation from the kit's model cards and the Magic
+tech file. Each fix was carried into the first transistor cut. The "covered by" column names the
+bench or run that exercises the case. Where that bench is not yet built, or its row is not yet
+met, the case stands in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The positive pass pfet has no drive at ss_cold. With store at 1.15 to 1.25 V the OTA output
+       cannot fall below 0.62 to 0.8 V, so the pass device sees 0.8 to 1.0 V of Vsg against a
+       threshold of 0.87 to 1.1 V and readings above about 60% clip.
+     - high
+     - Positive input pair in strong inversion, short regular pfet pass device, 0.2 V overdrive
+       budgeted. A common-source stage is the recorded fallback.
+     - ``detectors`` bench (``pos_pass_overdrive_v``); slope, symmetry and settle rows at ss_cold
+   * - 2
+     - A resistor between pass device and hold makes the hold lag store by R times C. The phase
+       margin forces 1.4 to 2.9 ns of lag, which loses 4 to 7.5% of the decaying pulse's peak.
+     - high
+     - Feedback from the hold itself, the zero at the driver, degeneration on the pass device,
+       0.25 pF hold, stability rows at tracking rates of 0.1 and 125 V/us.
+     - ``transfer_*_decay`` slope rows; ``stability_pos`` and ``stability_neg``
+   * - 3
+     - Both loops drive their pass devices fully on against the reset during step 1. On release
+       at ff_hot the holds run several full scales away before the loop recovers.
+     - high
+     - Pass gates clamped off during reset_hold, holds preset to vrest and kicked about 40 mV
+       past rest, so acquisition is an ordinary 40 mV step.
+     - project rows ``baseline_*`` (each baseline within 40 mV of vrest, every corner)
+   * - 4
+     - An nfet pass gate 0.1 V above vss leaks 120 to 250 pA per square at 85 C against 100 pA
+       for the whole droop budget. The positive pass device leaks likewise at ff_hot.
+     - high
+     - Pass gates driven fully to their rail, each pass device a series pair whose middle node is
+       shunted to vrest while off, presets on vrest.
+     - ``droop`` rows and the 1 ms stretch rows; ``detectors`` bench (``pos_leak_pa``,
+       ``neg_leak_pa``)
+   * - 5
+     - In the 4 V range the floating far plates follow a negative event below vss and the off
+       range switch conducts in reverse. A -16 V event in the 4 V range records a false +8 V.
+     - medium
+     - Range T-switch with its middle node on vrest; far plates preset to vrest with store.
+     - benches for -100% then +10% without re-arm, -16 V in the 4 V range, and the first arm
+       after a supply ramp are not built yet (pending)
+   * - 6
+     - With select toggling every 50 us, the pair reading the idle hold follows out on its other
+       gate, and its gate charge steps the idle hold by 1 to 3 mV on every scan.
+     - medium
+     - The feedback gate of the pair not selected is switched from out to vrest.
+     - ``droop`` bench (``pos_idle_drift_mv``, ``neg_idle_drift_mv``); ``buffer`` bench
+       (``select_step_uv``)
+   * - 7
+     - A 5 MHz buffer falls to about 4.1 MHz at ss_cold and settles in about 325 ns.
+     - medium
+     - GBW of at least 8 MHz at tt and slew of at least 5 V/us at ss_cold.
+     - settle rows at ss_cold; ``buffer`` bench
+   * - 8
+     - A reset gate of regular devices sits below threshold at 1.0 V at ss_cold and leaves store
+       at 0.87 to 0.90 V after an arm from 0 V.
+     - medium
+     - Reset gate of nfet_01v8_lvt and pfet_01v8_lvt.
+     - the ss_cold arm from store at 0 V is not built yet (pending)
+   * - 9
+     - One trim cannot serve both ranges. The 16 V ratio lands 1.3 to 3.3% off at ff_hot.
+     - high
+     - Each range sized from its own ratio with its own trim cell (13 and 46 unit cells).
+     - ``divider_ratio`` bench at every corner, project rows ``ratio_4v`` and ``ratio_16v``;
+       16 V slope rows
+   * - 10
+     - With the 10 MHz clock running, the 1.1 ms droop run takes 34 to 37 CPU minutes, past the
+       run limit.
+     - medium
+     - The droop and burst benches stop clk once ready is high.
+     - CPU time of each bench in ``doc/bench_cpu.rst``
+   * - 11
+     - A pulse during step 2 or 3 of the arm is acquired into the baseline, and a following 90%
+       event reads 56% low with no flag.
+     - low
+     - Host re-arm rule on the baselines (README, host procedure).
+     - benches with a pulse in step 2 and in step 3 are not built yet (pending)
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification. Each one held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - With no re-arm rule, leakage in the direction a detector cannot correct builds up on an
+       idle hold (8 pA on 0.25 pF is 32 V/s at 85 C), and a small event after a large one leaves
+       no mark although the monitor must hold the last one.
+     - medium
+     - The host saves the readings and re-arms after every recorded event, and re-arms at least
+       every 300 us while idle (README, host procedure).
+     - ``droop`` bench prints the idle drift over 1 ms; the large-then-small pair and a long
+       idle run are not built yet (pending)
+   * - 13
+     - The 40 mV baseline test erases a real discharge that arrives before the first scan after
+       ready, and accepts a baseline corrupted by a small pulse while store floats (a 25 mV step
+       makes the next 2 V reading 20% low).
+     - medium
+     - The host keeps the last accepted baselines, first from two arms that agree, accepts new
+       ones only within 3 mV of them, and reports a larger difference as a discharge before it
+       re-arms (README, host procedure).
+     - benches with a pulse in step 2 and in step 3 are not built yet (pending)
+   * - 14
+     - A stale ready lets the host read baselines during step 1, when the holds are tied to
+       vrest, so the detector offset is missing from them (16% high on a later 2 V reading with
+       20 mV of offset).
+     - medium
+     - Handshake defined: the host holds arm until ready falls, then waits for ready to rise.
+       Every rising edge of arm starts one sequence, ready falls on the clock edge that starts it,
+       and clk runs for the whole sequence (rtl/kawmon_seq.sv, README).
+     - the self-checking sequencer bench is not built yet (pending)
