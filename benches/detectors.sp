@@ -1,7 +1,7 @@
 kawmon peak detector block bench
 
-.include ../cells/kawmon_peak_pos.sp
-.include ../cells/kawmon_peak_neg.sp
+.include cells/kawmon_peak_pos.sp
+.include cells/kawmon_peak_neg.sp
 
 .option reltol=1e-4
 

@@ -1,6 +1,6 @@
 kawmon negative detector loop stability
 
-.include ../cells/kawmon_peak_neg.sp
+.include cells/kawmon_peak_neg.sp
 
 * SUPPLIES AND REFERENCES
 vsupply vdd 0 {vdd}

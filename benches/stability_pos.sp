@@ -1,6 +1,6 @@
 kawmon positive detector loop stability
 
-.include ../cells/kawmon_peak_pos.sp
+.include cells/kawmon_peak_pos.sp
 
 * SUPPLIES AND REFERENCES
 vsupply vdd 0 {vdd}
