@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv rtl tables function test signoff check clean
+.PHONY: all venv rtl rtl-bench tables function test signoff check clean
 
 all: venv rtl
 
@@ -23,6 +23,14 @@ build/rtl/kawmon_seq.vvp: rtl/kawmon_seq.sv rtl/kawmon_seq_cosim.sv
 	iverilog -g2012 -Wall -o $@ -s kawmon_seq_cosim $^
 
 rtl: build/rtl/kawmon_seq.vvp
+
+# SEQUENCER TESTBENCH
+# signoff runs this in its own run folder, passed as RTL_BENCH_DIR.
+RTL_BENCH_DIR ?= build/rtl_tb
+rtl-bench:
+	mkdir -p $(RTL_BENCH_DIR)
+	iverilog -g2012 -Wall -o $(RTL_BENCH_DIR)/kawmon_seq_tb.vvp -s kawmon_seq_tb rtl/kawmon_seq.sv benches/kawmon_seq_tb.sv
+	vvp -n $(RTL_BENCH_DIR)/kawmon_seq_tb.vvp
 
 # SIZING TABLES
 tables:

@@ -134,4 +134,6 @@ These cases were found by reading the plan and the specification. Each one held 
      - Handshake defined: the host holds arm until ready falls, then waits for ready to rise.
        Every rising edge of arm starts one sequence, ready falls on the clock edge that starts it,
        and clk runs for the whole sequence (rtl/kawmon_seq.sv, README).
-     - the self-checking sequencer bench is not built yet (pending)
+     - ``rtl`` bench (``benches/kawmon_seq_tb.sv``): 16468 checks against a cycle-count model, with
+       arms inside running sequences and a reset in the middle of one; planted fault
+       ``store_released_first``
