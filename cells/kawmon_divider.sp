@@ -40,7 +40,7 @@ XC4V10 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC4V11 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC4V12 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC4V13 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC4VTRIM store vss sky130_fd_pr__cap_mim_m3_1 W=6.54 L=6.54
+XC4VTRIM store vss sky130_fd_pr__cap_mim_m3_1 W=5.81 L=5.81
 
 * 16 V ARRAY
 * 46 unit cells plus a trim cell take store to 64:1 when the far plates are grounded.
@@ -90,7 +90,7 @@ XC16V43 store far sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC16V44 store far sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC16V45 store far sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC16V46 store far sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC16VTRIM store far sky130_fd_pr__cap_mim_m3_1 W=10.54 L=10.54
+XC16VTRIM store far sky130_fd_pr__cap_mim_m3_1 W=10.13 L=10.13
 CPfar far vss 175f  $ 47 bottom plates and routing, estimate until extracted
 
 * RANGE T-SWITCH
