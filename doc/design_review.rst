@@ -55,8 +55,8 @@ Plan review
        range switch conducts in reverse. A -16 V event in the 4 V range records a false +8 V.
      - medium
      - Range T-switch with its middle node on vrest; far plates preset to vrest with store.
-     - benches for -100% then +10% without re-arm, -16 V in the 4 V range, and the first arm
-       after a supply ramp are not built yet (pending)
+     - ``far_plates`` bench (-100% then +10% without re-arm, -16 V in the 4 V range) and
+       ``power_up`` bench (first arms after a supply ramp with store at 0 V), every corner
    * - 6
      - With select toggling every 50 us, the pair reading the idle hold follows out on its other
        gate, and its gate charge steps the idle hold by 1 to 3 mV on every scan.
@@ -74,7 +74,7 @@ Plan review
        at 0.87 to 0.90 V after an arm from 0 V.
      - medium
      - Reset gate of nfet_01v8_lvt and pfet_01v8_lvt.
-     - the ss_cold arm from store at 0 V is not built yet (pending)
+     - ``power_up`` bench at ss_cold (supply ramp from 0 V, store at 0 V)
    * - 9
      - One trim cannot serve both ranges. The 16 V ratio lands 1.3 to 3.3% off at ff_hot.
      - high
@@ -92,7 +92,8 @@ Plan review
        event reads 56% low with no flag.
      - low
      - Host re-arm rule on the baselines (README, host procedure).
-     - benches with a pulse in step 2 and in step 3 are not built yet (pending)
+     - ``arm_disturbance`` bench (a 10% pulse in step 2 and in step 3) prints the baseline shift
+       and the following reading; no row, because the fix is in the host
 
 Second review of the plan
 -------------------------
@@ -125,7 +126,8 @@ These cases were found by reading the plan and the specification. Each one held 
      - The host keeps the last accepted baselines, first from two arms that agree, accepts new
        ones only within 3 mV of them, and reports a larger difference as a discharge before it
        re-arms (README, host procedure).
-     - benches with a pulse in step 2 and in step 3 are not built yet (pending)
+     - ``arm_disturbance`` bench prints the baseline shift that the 3 mV rule must see; the
+       host procedure itself is not simulated
    * - 14
      - A stale ready lets the host read baselines during step 1, when the holds are tied to
        vrest, so the detector offset is missing from them (16% high on a later 2 V reading with

@@ -1,0 +1,49 @@
+* kawmon far plates of the 16 V array in the 4 V range
+* Arm 1: a -100% event held on hold_neg, then hold_pos is read and a +10% event arrives with no
+* re-arm. Arm 2: a -16 V event, four times full scale, with hold_pos read before and after.
+
+Vdd vdd 0 {vdd}
+
+.include cells/kawmon_divider.sp
+.include cells/kawmon_peak_pos.sp
+.include cells/kawmon_peak_neg.sp
+.include cells/kawmon_buffer.sp
+.include cells/kawmon_bias.sp
+.include cells/kawmon.sp
+.include benches/kawmon_harness.inc
+.include benches/pad_event.inc
+
+* HOST
+Vclk clk_host 0 PULSE(0 {vdd} 50n 200p 200p 49.8n 100n)
+Vrst rst_n_host 0 PWL(0 0 200n 0 201n {vdd})
+Varm arm_host 0 PWL(0 0 500n 0 501n {vdd} 1u {vdd} 1.001u 0 8.5u 0 8.501u {vdd} 9u {vdd} 9.001u 0)
+Vrange range_host 0 0
+Vselect select_host 0 PWL(0 {vdd} 6u {vdd} 6.001u 0)
+
+* PAD GENERATOR
+Xevent1 src e1 pad_event t0=4.8u amplitude=-4 rise=333p
+Xevent2 e1 e2 pad_event t0=7u amplitude=0.4 rise=333p
+Xevent3 e2 0 pad_event t0=12.8u amplitude=-16 rise=333p
+Rsrc src pad 50
+
+.control
+set num_threads=1
+tran 1n 14u 0 20n
+meas tran store_before avg v(xkawmon.store) from=4.6u to=4.78u
+meas tran store_after avg v(xkawmon.store) from=6.8u to=6.98u
+meas tran pos_base avg v(out) from=6.8u to=6.98u
+meas tran pos_final avg v(out) from=7.9u to=8u
+meas tran store_before16 avg v(xkawmon.store) from=12.6u to=12.78u
+meas tran store_after16 avg v(xkawmon.store) from=13.9u to=14u
+meas tran false_base avg v(out) from=12.6u to=12.78u
+meas tran false_final avg v(out) from=13.9u to=14u
+let store_shift_mv = 1e3 * (store_after - store_before)
+let after_negative_error_pct = 100 * ((pos_final - pos_base) / 0.025 - 1)
+let store_shift_overrange_mv = 1e3 * (store_after16 - store_before16)
+let false_positive_mv = 1e3 * (false_final - false_base)
+echo "store_shift_mv = $&store_shift_mv"
+echo "after_negative_error_pct = $&after_negative_error_pct"
+echo "store_shift_overrange_mv = $&store_shift_overrange_mv"
+echo "false_positive_mv = $&false_positive_mv"
+.endc
+.end
