@@ -3,15 +3,9 @@ from pathlib import Path
 
 import numpy as np
 
+from kawmon.raw import BENCH_VECTORS as NAMES
+
 CASES = Path(__file__).parent / "cases"
-NAMES = {
-    "src": "v(src)",
-    "out": "v(out)",
-    "sel": "v(sel)",
-    "rng": "v(rng)",
-    "vdd": "v(vdd)",
-    "vrest": "v(vrest)",
-}
 NS = 1e-9
 US = 1e-6
 MV = 1e-3
