@@ -17,15 +17,20 @@ xtail3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.
 xtail4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ repeated, not m, for separate mismatch
 
 * INPUT PAIR AND MIRROR
-xpair_in mirror in tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ near weak inversion, keeps the tail in saturation at 0.75 V
-xpair_hold drive hold tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xpair_in
+* The pair is kept small because the tail node follows in when in returns, and the
+* gate capacitance of xpair_hold carries that step into the hold.
+xpair_in mirror in tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small gate area, so the tail step couples little into the hold
+xpair_hold drive hold tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches xpair_in
 xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ L of 0.5 um for output resistance
 xload_out drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches the diode load
-xrgain drive mirror vss sky130_fd_pr__res_high_po w=0.35 l=25  $ about 26 kohm, lowers the OTA gain to about 5
+xrgain drive mirror vss sky130_fd_pr__res_high_po w=0.35 l=50  $ about 46 kohm, bounds the OTA gain for the loop margins
 
 * COMMON-SOURCE STAGE
+* The stage device is half the mirror load, so with no input the gate sits below the pass
+* threshold. The hold then stops a fixed offset above in instead of creeping, and the
+* offset cancels against the baseline.
 xrstage vdd stage_source vss sky130_fd_pr__res_high_po w=1 l=3  $ about 1.4 kohm
-xstage gate drive stage_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the mirror load, carries the mirror current at balance
+xstage gate drive stage_source vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the mirror load, so the gate rests low at balance
 xrgate gate vss vss sky130_fd_pr__res_high_po w=0.35 l=40  $ about 41 kohm, sets the stage gain and pulls the gate fully to vss when off
 xrmiller drive miller vss sky130_fd_pr__res_high_po w=1 l=40  $ about 13 kohm
 xcmiller miller gate sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5  $ 4.5 fF

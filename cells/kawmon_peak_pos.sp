@@ -19,22 +19,26 @@ xtail3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.
 xtail4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ repeated, not m, for separate mismatch
 
 * INPUT PAIR AND MIRROR
-* The hold side of the pair is 1.5 times wider to pull the settled hold about 30 mV down.
-* The short pass devices already conduct near the mirror output level, so a balanced pair leaves the hold 30 to 60 mV above in.
-xpair_hold mirror hold tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ strong inversion lowers the output floor
-xpair_in drive in tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.5 times narrower than the hold side
+* The hold side of the pair is twice as wide, which moves the settled hold about 70 mV down.
+* The pass pair still conducts nanoamperes with its gate 0.15 V below vdd, where the mirror output is
+* in triode, so a balanced pair would leave the hold far above in.
+xpair_hold mirror hold tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the in side, sets the baseline
+xpair_in drive in tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong inversion lowers the output floor
 xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ L of 0.5 um for output resistance
 xload_out drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches the diode load
 
 * ZERO AT THE DRIVER
 xrzero drive zero vss sky130_fd_pr__res_high_po w=1 l=40  $ about 13 kohm
-xczero zero vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF
+xczero zero vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 290 fF, sets the slow and fast margins
 
 * PASS PAIR
+* Low-threshold pass devices give 31 uA at ss_cold from a strong-inversion pair whose output floor sits
+* near 0.9 V. Off, the gate is at vdd and the shunt holds the middle node on vrest, so the inner device
+* is reverse biased by about 0.8 V and only the outer device leaks, into vrest.
 xrdegen vdd source vss sky130_fd_pr__res_high_po w=1 l=5  $ about 2 kohm, bounds the pass current
-xpass_outer middle drive source vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 31 uA at ss_cold with the OTA output on its floor
-xpass_inner hold drive middle vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ same size as the outer device
-xshunt middle drive vrest vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ regular threshold, off before the pass conducts
+xpass_outer middle drive source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ minimum lvt length, 31 uA at ss_cold
+xpass_inner hold drive middle vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same size as the outer device
+xshunt middle drive vrest vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regular threshold, outpulls the outer device near vdd
 
 * RESET CLAMP AND PRESET
 xclamp drive reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ outruns the 25 uA tail
