@@ -57,13 +57,14 @@ cbuffer_pos_decay hold_pos_decay vss 10f  $ buffer input gate
 cbuffer_neg_decay hold_neg_decay vss 10f  $ buffer input gate
 
 * PASS OVERDRIVE PROBE
-* The hold is forced 50 mV under in, so the OTA output sits on its floor with in at 1.25 V.
+* The hold is forced 150 mV under in, past the offset of the skewed pair, so the OTA output
+* sits on its floor with in at 1.25 V.
 vprobe_in probe_in 0 1.25
-vprobe_hold probe_hold 0 1.2
+vprobe_hold probe_hold 0 1.1
 vprobe_reset probe_reset 0 0
 xprobe probe_in probe_hold probe_reset vrest nbias vdd_probe vss kawmon_peak_pos
-xthreshold threshold threshold vdd_probe vdd_probe sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ copy of one pass device
-ithreshold threshold 0 9.33u  $ 100 nA per square
+xthreshold threshold threshold vdd_probe vdd_probe sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of one pass device
+ithreshold threshold 0 2.29u  $ 100 nA per square
 
 .control
 set num_threads=1

@@ -19,19 +19,18 @@ xtail4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.
 * INPUT PAIR AND MIRROR
 * The pair is kept small because the tail node follows in when in returns, and the
 * gate capacitance of xpair_hold carries that step into the hold.
-xpair_in mirror in tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small gate area, so the tail step couples little into the hold
-xpair_hold drive hold tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches xpair_in
+xpair_in mirror in tail vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.35 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ small gate area, so the tail step couples little into the hold
+xpair_hold drive hold tail vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.35 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ matches xpair_in
 xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ L of 0.5 um for output resistance
 xload_out drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches the diode load
-xrgain drive mirror vss sky130_fd_pr__res_high_po w=0.35 l=50  $ about 46 kohm, bounds the OTA gain for the loop margins
+xrgain drive mirror vss sky130_fd_pr__res_high_po w=0.35 l=33  $ about 31 kohm, bounds the OTA gain for the loop margins
 
 * COMMON-SOURCE STAGE
-* The stage device is half the mirror load, so with no input the gate sits below the pass
-* threshold. The hold then stops a fixed offset above in instead of creeping, and the
-* offset cancels against the baseline.
+* The stage device is narrower than the mirror load, so the loop rests with the hold within
+* a few mV of in. Wider, and large events read short. Narrower, and they read long.
 xrstage vdd stage_source vss sky130_fd_pr__res_high_po w=1 l=3  $ about 1.4 kohm
-xstage gate drive stage_source vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the mirror load, so the gate rests low at balance
-xrgate gate vss vss sky130_fd_pr__res_high_po w=0.35 l=40  $ about 41 kohm, sets the stage gain and pulls the gate fully to vss when off
+xstage gate drive stage_source vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ three quarters of the mirror load, sets the resting point
+xrgate gate vss vss sky130_fd_pr__res_high_po w=0.35 l=43  $ about 40 kohm, sets the stage gain and pulls the gate fully to vss when off
 xrmiller drive miller vss sky130_fd_pr__res_high_po w=1 l=40  $ about 13 kohm
 xcmiller miller gate sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5  $ 4.5 fF
 
@@ -40,7 +39,7 @@ xrzero drive zero vss sky130_fd_pr__res_high_po w=1 l=25  $ about 8.5 kohm
 xczero zero vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 392 fF
 
 * PASS PAIR
-xrdegen source vss vss sky130_fd_pr__res_high_po w=1 l=12  $ about 4.3 kohm, bounds the pass current
+xrdegen source vss vss sky130_fd_pr__res_high_po w=1 l=15  $ about 5 kohm, bounds the pass current and the fast-loop gain
 xpass_outer middle gate source vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ sinks 31 uA with the gate near 1 V
 xpass_inner hold gate middle vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same size as the outer device
 xshunt middle gate vrest vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ regular threshold, off before the pass conducts

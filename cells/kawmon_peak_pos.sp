@@ -19,22 +19,21 @@ xtail3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.
 xtail4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ repeated, not m, for separate mismatch
 
 * INPUT PAIR AND MIRROR
-* The hold side of the pair is twice as wide, which moves the settled hold about 70 mV down.
-* The pass pair still conducts nanoamperes with its gate 0.15 V below vdd, where the mirror output is
-* in triode, so a balanced pair would leave the hold far above in.
-xpair_hold mirror hold tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the in side, sets the baseline
+* The hold side of the pair is 1.9 times wider, so the hold settles 10 to 35 mV under in instead of
+* far above it. The pass pair still conducts nanoamperes with its gate 0.15 V below vdd.
+xpair_hold mirror hold tail vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 1.9 times the in side, sets the baseline
 xpair_in drive in tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong inversion lowers the output floor
-xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ L of 0.5 um for output resistance
-xload_out drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches the diode load
+xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ wider for a lower saturation voltage
+xload_out drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ keeps gain near vdd, where the pass turns off
 
 * ZERO AT THE DRIVER
-xrzero drive zero vss sky130_fd_pr__res_high_po w=1 l=40  $ about 13 kohm
+xrzero drive zero vss sky130_fd_pr__res_high_po w=1 l=50  $ about 16 kohm, damps the large-step overshoot
 xczero zero vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 290 fF, sets the slow and fast margins
 
 * PASS PAIR
-* Low-threshold pass devices give 31 uA at ss_cold from a strong-inversion pair whose output floor sits
-* near 0.9 V. Off, the gate is at vdd and the shunt holds the middle node on vrest, so the inner device
-* is reverse biased by about 0.8 V and only the outer device leaks, into vrest.
+* The pass devices are low-threshold because regular ones had under 0.1 V of overdrive at ss_cold with
+* in at 1.25 V. Off, the gate is at vdd and the shunt holds the middle node on vrest, so the inner device
+* sees about 0.8 V of reverse gate drive and only the outer device leaks, into vrest.
 xrdegen vdd source vss sky130_fd_pr__res_high_po w=1 l=5  $ about 2 kohm, bounds the pass current
 xpass_outer middle drive source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ minimum lvt length, 31 uA at ss_cold
 xpass_inner hold drive middle vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same size as the outer device
