@@ -1,6 +1,7 @@
 * kawmon pulse during an arm, 4 V range
-* Arm 1 takes a +10% pulse in step 2, arm 2 one in step 3; each arm is followed by a +90% event.
-* Neither case is caught by the circuit. The baseline moves, which the host procedure detects.
+* Arm 1 is clean and gives the accepted baseline. Arm 2 takes a +10% pulse in step 2, arm 3 one
+* in step 3, and each arm is followed by a +90% event. The circuit cannot reject either pulse;
+* the baseline moves instead, by more than the host's 3 mV acceptance window.
 
 Vdd vdd 0 {vdd}
 
@@ -14,8 +15,8 @@ Vdd vdd 0 {vdd}
 .include benches/pad_event.inc
 
 * HOST
-* Start edges at about 0.75 and 6.75 us, so step 2 runs 1.25 to 3.25 us and step 3 runs
-* 9.25 to 10.25 us.
+* Start edges at about 0.75, 6.75 and 12.75 us: step 2 of arm 2 runs 7.25 to 9.25 us and
+* step 3 of arm 3 runs 15.25 to 16.25 us.
 Vclk clk_host 0 PULSE(0 {vdd} 50n 200p 200p 49.8n 100n)
 Vrst rst_n_host 0 PWL(0 0 200n 0 201n {vdd})
 Varm arm_host 0 PULSE(0 {vdd} 500n 1n 1n 500n 6u)
@@ -23,28 +24,28 @@ Vrange range_host 0 0
 Vselect select_host 0 0
 
 * PAD GENERATOR
-Xevent1 src e1 pad_event t0=2u amplitude=0.4 rise=333p
-Xevent2 e1 e2 pad_event t0=4.8u amplitude=3.6 rise=333p
-Xevent3 e2 e3 pad_event t0=9.6u amplitude=0.4 rise=333p
-Xevent4 e3 0 pad_event t0=10.8u amplitude=3.6 rise=333p
+Xevent1 src e1 pad_event t0=4.8u amplitude=3.6 rise=333p
+Xevent2 e1 e2 pad_event t0=8u amplitude=0.4 rise=333p
+Xevent3 e2 e3 pad_event t0=10.8u amplitude=3.6 rise=333p
+Xevent4 e3 e4 pad_event t0=15.6u amplitude=0.4 rise=333p
+Xevent5 e4 0 pad_event t0=16.8u amplitude=3.6 rise=333p
 Rsrc src pad 50
 
 .control
 set num_threads=1
-tran 1n 11.8u 0 20n
-meas tran rest2 avg v(vrest) from=4.6u to=4.78u
-meas tran base2 avg v(out) from=4.6u to=4.78u
-meas tran final2 avg v(out) from=5.7u to=5.8u
-meas tran rest3 avg v(vrest) from=10.6u to=10.78u
-meas tran base3 avg v(out) from=10.6u to=10.78u
-meas tran final3 avg v(out) from=11.7u to=11.8u
-let step2_baseline_mv = 1e3 * (base2 - rest2)
+tran 1n 17.8u 0 20n
+meas tran base1 avg v(out) from=4.6u to=4.78u
+meas tran base2 avg v(out) from=10.6u to=10.78u
+meas tran final2 avg v(out) from=11.7u to=11.8u
+meas tran base3 avg v(out) from=16.6u to=16.78u
+meas tran final3 avg v(out) from=17.7u to=17.8u
+let step2_baseline_shift_mv = 1e3 * abs(base2 - base1)
 let step2_reading_error_pct = 100 * ((final2 - base2) / 0.225 - 1)
-let step3_baseline_mv = 1e3 * (base3 - rest3)
+let step3_baseline_shift_mv = 1e3 * abs(base3 - base1)
 let step3_reading_error_pct = 100 * ((final3 - base3) / 0.225 - 1)
-echo "step2_baseline_mv = $&step2_baseline_mv"
+echo "step2_baseline_shift_mv = $&step2_baseline_shift_mv"
 echo "step2_reading_error_pct = $&step2_reading_error_pct"
-echo "step3_baseline_mv = $&step3_baseline_mv"
+echo "step3_baseline_shift_mv = $&step3_baseline_shift_mv"
 echo "step3_reading_error_pct = $&step3_reading_error_pct"
 .endc
 .end
