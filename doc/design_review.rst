@@ -25,9 +25,15 @@ Plan review
        cannot fall below 0.62 to 0.8 V, so the pass device sees 0.8 to 1.0 V of Vsg against a
        threshold of 0.87 to 1.1 V and readings above about 60% clip.
      - high
-     - Positive input pair in strong inversion, short regular pfet pass device, 0.2 V overdrive
-       budgeted. A common-source stage is the recorded fallback.
-     - ``detectors`` bench (``pos_pass_overdrive_v``); slope, symmetry and settle rows at ss_cold
+     - Planned: positive input pair in strong inversion, short regular pfet pass device, 0.2 V
+       overdrive budgeted, a common-source stage as fallback. Built: the first cut reached only
+       0.064 V at ss_cold and a loop gain of 5 to 10. The pass pair is now pfet_01v8_lvt, which
+       gives 0.48 V at ss_cold and lets the input pair leave strong inversion. When off, its gate
+       is at vdd and the shunt holds the middle node on vrest, so the device next to the hold is
+       reverse biased by about 0.8 V and the hold leaks under 1 pA at ff_hot. The common-source
+       fallback was not taken.
+     - project row ``pos_pass_overdrive`` (``detectors`` bench, every corner); slope, symmetry and
+       settle rows at ss_cold
    * - 2
      - A resistor between pass device and hold makes the hold lag store by R times C. The phase
        margin forces 1.4 to 2.9 ns of lag, which loses 4 to 7.5% of the decaying pulse's peak.

@@ -24,7 +24,42 @@ reading just after arm, so the detector and buffer offsets cancel.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/kawmon.toml` on the schematic
+(no block is drawn yet), at commit c71130d, with the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). The droop rows run at 85 C
+at every corner. "Worst" is the corner or mismatch sample furthest from the limit.
+
+| figure | limit | tt | worst | state |
+|---|---|---|---|---|
+| +-50% readings within 5%, both ranges | 4 of 4 | 4 (+126.5, -126.4, +127.1, -125.8 mV against +-125 mV) | 2 at ff_hot | met at tt, open at the corners |
+| slope, 100 ns pulses, 333 ps rise, 4 V (pos, neg) | +-5% | +9.2%, +8.1% | +17.4% at ff_hot | open |
+| slope, 100 ns pulses, 333 ps rise, 16 V (pos, neg) | +-5% | +8.3%, +7.8% | +18.0% at ff_hot | open |
+| slope, decaying pulses, 4 V (pos, neg) | +-5% | +3.3%, +4.3% | +15.1% at ff_hot | open |
+| slope, decaying pulses, 16 V (pos, neg) | +-5% | +2.6%, +3.9% | +15.7% at ff_hot | open |
+| symmetry at 90%, 4 V, 333 ps | +-5% | -0.04% | +6.1% at ff_hot | open |
+| reading within 98%, 100 ns pulses | 300 ns | 106 ns | 170 ns at ss_cold | met |
+| reading within 98%, decaying pulses | 300 ns | 109 ns | 770 ns at ss_cold | open |
+| shift after a supply burst | +-4 mV | 0.04 mV | 0.18 mV at ff_hot | met |
+| droop over 100 us at 85 C | +-10 mV | -0.71 mV (neg) | -0.73 mV at ff_hot | met |
+| droop over 1 ms at 85 C (stretch) | +-10 mV | -7.06 mV (neg) | -7.29 mV at ff_hot | met |
+| supply current while armed | 130 uA | 103.3 uA | | met |
+| buffer phase margin, gain margin | 45 deg, 10 dB | 75.0 deg, 39.8 dB | 69.5 deg at ff_hot, 38.1 dB at ss_cold | met |
+| detector loop phase margin, 0.1 and 125 V/us | 45 deg | pos 74.4 / 52.9, neg 77.3 / 48.7 deg | 48.7 deg (neg, fast, tt) | met |
+| bias current after 1 us and 1 ms ramps | 0.95 to 1.05 | 1.00, 1.00 | 1.00 | met |
+| sequencer checks, failures, unknowns after reset | >= 100, 0, 0 | 16468, 0, 0 | | met |
+| baseline after arm against vrest | +-40 mV | -9.7 mV | -30.6 mV at ss_cold | met |
+| model slope against the transistors | +-2% | | | the model is not built |
+
+The slope error comes from the peak detectors. Between 30% and 100% of full scale every reading
+at tt lies within 5% of nominal. At 10% the detectors stop 22 to 29% short, because the loops
+have little gain where the pass device turns off, and those points tilt the fitted slope. At
+ff_hot the positive detector also overshoots large steps by 7 to 10%. `signoff/pending` lists
+every open row with its figure.
+
+![Transfer at tt](doc/transfer_tt.png)
+
+The plot is made by `scripts/plot_transfer.py` from the raw files of that run (schematic, tt,
+333 ps pulses).
 
 ## Running it
 
