@@ -24,7 +24,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default="build/signoff/kawmon/spec")
     args = parser.parse_args()
-    folders = sorted(p.parent for p in Path(args.run).glob("*/tt*/run.sp"))
+    # the corner run only, not the mismatch samples at the same corner
+    folders = sorted(p.parent for p in Path(args.run).glob("*/tt*/run.sp") if "_sample_" not in p.parent.name)
     # serial, because RUSAGE_CHILDREN sums every child of this process
     rows = [(folder.parent.name, folder.name, cpu_seconds(folder)) for folder in folders]
     print("| bench | run | CPU (s) | budget (s) |")
