@@ -1,7 +1,12 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and fix.
+Failures met while building the first cut, each with its cause and fix. Every figure here comes
+from an ngspice simulation of the schematic. Where a section names no run, the figure is from
+``signoff sim`` of the bench of that block (``buffer``, ``startup``, ``stability_buffer``,
+``detectors``, ``stability_pos`` or ``stability_neg``) at tt unless a corner is named, on the
+development version of the cell at that step, which is not kept. The bias mismatch sigmas come
+from 20 mismatch samples of a scratch copy of the bias with a mirrored output.
 
 Far-plate switch injection
 --------------------------
