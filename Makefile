@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv rtl rtl-bench tables function test signoff check clean
+.PHONY: all venv rtl rtl-bench tables function test signoff check plots bench-cpu clean
 
 all: venv rtl
 
@@ -55,6 +55,13 @@ signoff: all
 check: test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# RECORDS FROM THE LAST SIGNOFF RUN
+plots: venv
+	PYTHONPATH=. $(PYTHON) scripts/plot_transfer.py
+
+bench-cpu:
+	$(PYTHON_BASE) scripts/bench_cpu.py
 
 clean:
 	rm -rf build

@@ -58,8 +58,9 @@ every open row with its figure.
 
 ![Transfer at tt](doc/transfer_tt.png)
 
-The plot is made by `scripts/plot_transfer.py` from the raw files of that run (schematic, tt,
-333 ps pulses).
+The plot is made by `make plots` (`scripts/plot_transfer.py`) from the raw files of that run
+(schematic, tt, 333 ps pulses). `make bench-cpu` re-runs each tt deck of the last run for
+`doc/bench_cpu.rst`.
 
 ## Running it
 
