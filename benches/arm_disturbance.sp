@@ -1,7 +1,7 @@
 * kawmon pulse during an arm, 4 V range
 * Arm 1 is clean and gives the accepted baseline. Arm 2 takes a +10% pulse in step 2, arm 3 one
-* in step 3, and each arm is followed by a +90% event. The circuit cannot reject either pulse;
-* the baseline moves instead, by more than the host's 3 mV acceptance window.
+* in step 3, and each arm is followed by a +90% event. The circuit cannot reject either pulse,
+* so the bench measures how far each moves the baseline, against the host's 3 mV window.
 
 Vdd vdd 0 {vdd}
 

@@ -39,8 +39,8 @@ module kawmon_seq_tb;
     end
 
     always_comb begin
-        expect_hold  = since_start < 0 || since_start < 5;
-        expect_store = since_start < 0 || since_start < 25;
+        expect_hold  = since_start < 5;   // also before the first arm
+        expect_store = since_start < 25;
         expect_ready = since_start >= 35;
     end
 

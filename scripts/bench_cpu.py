@@ -12,7 +12,6 @@ DROOP_BUDGET_S = 300
 
 def cpu_seconds(folder):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # one run at a time per thread, so the children's totals stay apart
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.returncode != 0:
@@ -27,13 +26,14 @@ def main():
     # the corner run only, not the mismatch samples at the same corner
     folders = sorted(p.parent for p in Path(args.run).glob("*/tt*/run.sp") if "_sample_" not in p.parent.name)
     # serial, because RUSAGE_CHILDREN sums every child of this process
-    rows = [(folder.parent.name, folder.name, cpu_seconds(folder)) for folder in folders]
+    rows = [(folder, cpu_seconds(folder)) for folder in folders]
     print("| bench | run | CPU (s) | budget (s) |")
     print("|---|---|---|---|")
-    for bench, run, seconds in rows:
-        whole = "Xkawmon " in (Path(args.run) / bench / run / "run.sp").read_text()
+    for folder, seconds in rows:
+        bench = folder.parent.name
+        whole = "Xkawmon " in (folder / "run.sp").read_text()
         budget = DROOP_BUDGET_S if bench == "droop" else WHOLE_CIRCUIT_BUDGET_S if whole else "none"
-        print(f"| {bench} | {run} | {seconds:.1f} | {budget} |")
+        print(f"| {bench} | {folder.name} | {seconds:.1f} | {budget} |")
 
 
 if __name__ == "__main__":
