@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by readers who had only the specification
 and the plan. They worked concrete cases through it and reported the faults they could show.
-Every figure in the first table is a hand calculation from the kit's model cards and the Magic
-tech file. Each fix was carried into the first transistor cut. The "covered by" column names the
+Every figure of the plan in the first table is a hand calculation from the kit's model cards and
+the Magic tech file. Figures of the built circuit name their run. Each fix was carried into the first transistor cut. The "covered by" column names the
 bench or run that exercises the case. Where that bench is not yet built, or its row is not yet
 met, the case stands in ``signoff/pending``.
 
@@ -27,11 +27,12 @@ Plan review
      - high
      - Planned: positive input pair in strong inversion, short regular pfet pass device, 0.2 V
        overdrive budgeted, a common-source stage as fallback. Built: the first cut reached only
-       0.064 V at ss_cold and a loop gain of 5 to 10. The pass pair is now pfet_01v8_lvt, which
-       gives 0.48 V at ss_cold and lets the input pair leave strong inversion. When off, its gate
-       is at vdd and the shunt holds the middle node on vrest, so the device next to the hold is
-       reverse biased by about 0.8 V and the hold leaks under 1 pA at ff_hot. The common-source
-       fallback was not taken.
+       0.064 V at ss_cold and a loop gain of 5 to 10 (``detectors`` bench on that cut). The pass
+       pair is now pfet_01v8_lvt, which gives 0.48 V at ss_cold and lets the input pair leave
+       strong inversion. When off, its gate is at vdd and the shunt holds the middle node on
+       vrest, so the device next to the hold is reverse biased by about 0.8 V and the hold leaks
+       0.43 pA at ff_hot (``detectors`` bench in the sign-off run at commit c71130d, schematic).
+       The common-source fallback was not taken.
      - project row ``pos_pass_overdrive`` (``detectors`` bench, every corner); slope, symmetry and
        settle rows at ss_cold
    * - 2
