@@ -163,3 +163,24 @@ Detector second cut
 Both detectors still read 10% steps 22 to 29% short at tt (``detectors`` bench, schematic). The
 gain near turn-off is the open problem. It is listed in ``signoff/pending`` against the slope
 rows.
+
+Slow whole-circuit benches
+--------------------------
+
+The first droop run had not finished after 11 minutes of CPU for 2.3 ms of simulated time,
+against a budget of 300 s. Two causes added up. ngspice caps its step at the smaller of TSTEP and
+a fiftieth of the span, so ``tran 1n 2320u`` never stepped more than 1 ns. And the host clock
+source kept toggling after ready, with only the sequencer's input gated, so its edges still
+forced time-step breakpoints every 50 ns. Every deck now gives an explicit maximum step, and the
+droop, burst and supply-current decks stop the host clock itself with a finite pulse train per
+arm. The droop bench now takes 5.5 s and a transfer bench about 17 s at tt (``doc/bench_cpu.rst``).
+
+Arm disturbance against the wrong reference
+-------------------------------------------
+
+The first ``arm_disturbance`` bench judged a pulse during the arm by the baseline against vrest.
+That figure includes the detectors' ordinary baseline offset of 10 to 30 mV, and its sign, so the
+rows failed at every corner whatever the pulse did. The host compares a new baseline with the
+last accepted one, so the bench now starts with a clean arm and prints the magnitude of the
+change from it. A step 3 pulse then moves the baseline 7 to 22 mV at the three corners, and a
+step 2 pulse 1.6 mV at tt (schematic, ``signoff sim signoff/kawmon.toml arm_disturbance``).
