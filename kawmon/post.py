@@ -10,7 +10,8 @@ from kawmon.measure import (
     function_figures,
     transfer_figures,
 )
-from kawmon.raw import RawFileError, read_raw
+from kawmon.raw import STEP_VECTORS, RawFileError, read_raw
+from kawmon.steps import steps_figures
 
 FIGURES = {
     "transfer": transfer_figures,
@@ -26,6 +27,18 @@ def resolve(name):
     return Path(folder) / name if folder else Path(name)
 
 
+def bench_figures(kind, paths):
+    if kind == "steps":
+        if len(paths) != 2:
+            raise MeasureError("steps takes the 66 ps record and the decaying-pulse record")
+        records = [read_raw(path, STEP_VECTORS) for path in paths]
+        return steps_figures(*((r.time, r.waves["src"], r.waves["store"], r.waves["hold"]) for r in records))
+    if len(paths) != 1:
+        raise MeasureError(f"{kind} takes one record")
+    record = read_raw(paths[0])
+    return FIGURES[kind](record.time, **record.waves)
+
+
 def format_figure(value):
     if isinstance(value, int):
         return str(value)
@@ -37,19 +50,18 @@ def main(argv=None):
         prog="python -m kawmon.post",
         description="Print the figures of a kawmon whole-circuit bench from its raw file.",
     )
-    parser.add_argument("kind", choices=FIGURES)
-    parser.add_argument("file", help="raw file, relative to $SIGNOFF_DIR when that is set")
+    parser.add_argument("kind", choices=[*FIGURES, "steps"])
+    parser.add_argument("files", nargs="+", help="raw files, relative to $SIGNOFF_DIR when that is set")
     args = parser.parse_args(argv)
 
-    path = resolve(args.file)
+    paths = [resolve(name) for name in args.files]
     try:
-        record = read_raw(path)
-        figures = FIGURES[args.kind](record.time, **record.waves)
+        figures = bench_figures(args.kind, paths)
     except RawFileError as error:
         print(f"kawmon.post: {error}", file=sys.stderr)
         return 1
     except MeasureError as error:
-        print(f"kawmon.post: {path}: {error}", file=sys.stderr)
+        print(f"kawmon.post: {', '.join(map(str, paths))}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():

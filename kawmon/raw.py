@@ -12,6 +12,11 @@ BENCH_VECTORS = {
     "vdd": "v(vdd)",
     "vrest": "v(vrest)",
 }
+STEP_VECTORS = {
+    "src": "v(src)",
+    "store": "v(store)",
+    "hold": "v(hold)",
+}
 
 
 class RawFileError(Exception):

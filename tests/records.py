@@ -285,5 +285,35 @@ def burst_record(case, levels_mv=None):
     return time, waves
 
 
+# DETECTOR STEP RECORDS
+
+def step_record(case, shape, order=None, scale_held=1.0, drop_event=None):
+    """One run of a detector step bench: pad, store and hold around six arms and events."""
+    polarity = case["polarity"]
+    starts = [t * US for t in case["starts_us"]]
+    fractions = [case["fractions"][k] for k in (order or range(len(starts)))]
+    spans = [(t - 300 * NS, t + 1300 * NS, 0.25 * NS) for t in starts]
+    time = grid(case["record_us"] * US, 20 * NS, spans)
+
+    src = np.zeros_like(time)
+    store = np.full_like(time, case["store_rest"])
+    hold = np.full_like(time, case["store_rest"] + case["hold_offset_mv"] * MV)
+    tau = case["tau_ns"][shape] * NS
+    for k, (start, fraction) in enumerate(zip(starts, fractions)):
+        if k == drop_event:
+            continue
+        amplitude = polarity * fraction * 4.0
+        shape_wave = pulse(time, start, amplitude, shape)
+        src += shape_wave
+        store += shape_wave * case["ratio"]
+        store_step = amplitude * case["ratio"]
+        held = case["held_slope"][shape] * store_step + polarity * case["held_offset_mv"][shape] * MV
+        hold += scale_held * settling(time, start + case["delay_ns"] * NS, held, tau)
+        drift = case["drift_mv_per_us"][shape][k] * MV / US
+        end = start + 100 * NS
+        hold += drift * np.clip(time - end, 0, 1.2 * US)
+    return time, src, store, hold
+
+
 def run(figures, time, waves):
     return figures(time, **waves)

@@ -93,3 +93,23 @@ def test_missing_file_exits_with_message(run_folder):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "absent.raw: no such file" in result.stderr
+
+
+def test_steps_reads_both_records(tmp_path):
+    from kawmon.raw import STEP_VECTORS
+    from records import step_record
+
+    case = load_case("steps.json")
+    for shape, name in (("rect", "steps_rect.raw"), ("decay", "steps_decay.raw")):
+        time, src, store, hold = step_record(case, shape)
+        write_raw(tmp_path / name, time, {"src": src, "store": store, "hold": hold}, names=STEP_VECTORS)
+    result = post("steps", "steps_rect.raw", "steps_decay.raw", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    for name, value in case["expected"].items():
+        assert printed[name] == pytest.approx(value, abs=0.01), name
+
+    single = post("steps", "steps_rect.raw", folder=tmp_path)
+    assert single.returncode == 1
+    assert single.stdout == ""
+    assert "decaying-pulse record" in single.stderr

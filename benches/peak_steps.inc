@@ -1,0 +1,68 @@
+* Shared front end and sequence of the detector step benches. The deck sets polarity and select_level,
+* includes the cells and places the detector under test between store and hold.
+
+* SUPPLIES AND REST LEVEL
+Vdd vdd 0 {vdd}
+Vrest_src rest_src 0 1.0
+Rrest rest_src vrest 1k
+
+* ARM SEQUENCE
+* One arm every 5.5 us, as the sequencer drives it: reset_hold for 500 ns, reset_store for 2.5 us,
+* 200 ps edges through 1 kohm. Each event comes 300 ns after ready would rise.
+Vreset_hold reset_hold_drv 0 PULSE(0 {vdd} 100n 200p 200p 500n 5.5u 6)
+Vreset_store reset_store_drv 0 PULSE(0 {vdd} 100n 200p 200p 2.5u 5.5u 6)
+Rreset_hold reset_hold_drv reset_hold 1k
+Rreset_store reset_store_drv reset_store 1k
+Vrange range_drv 0 0
+Rrange range_drv range 1k
+Vselect select_drv 0 {select_level*vdd}
+Rselect select_drv select 1k
+
+* PAD EVENTS
+* 10, 30, 50, 70, 90 and 100% of the 4 V range. The decaying shape is the second run of the deck.
+Xevent1 src e1 pad_event t0=3.9u amplitude={polarity*0.4} rise={rise} decaying={decaying}
+Xevent2 e1 e2 pad_event t0=9.4u amplitude={polarity*1.2} rise={rise} decaying={decaying}
+Xevent3 e2 e3 pad_event t0=14.9u amplitude={polarity*2.0} rise={rise} decaying={decaying}
+Xevent4 e3 e4 pad_event t0=20.4u amplitude={polarity*2.8} rise={rise} decaying={decaying}
+Xevent5 e4 e5 pad_event t0=25.9u amplitude={polarity*3.6} rise={rise} decaying={decaying}
+Xevent6 e5 0 pad_event t0=31.4u amplitude={polarity*4.0} rise={rise} decaying={decaying}
+Rsrc src pad {source_resistance}
+
+* TIME GRID
+* ngspice stops at every corner of a source, so these pulse trains force steps of grid/2 over the
+* first 4 ns of each event and of 4*grid up to 30 ns, where the detector acquires. Elsewhere the
+* step limit of the tran line applies.
+Xgrid1 grid_top g1 step_grid t0=3.9u grid={grid}
+Xgrid2 g1 g2 step_grid t0=9.4u grid={grid}
+Xgrid3 g2 g3 step_grid t0=14.9u grid={grid}
+Xgrid4 g3 g4 step_grid t0=20.4u grid={grid}
+Xgrid5 g4 g5 step_grid t0=25.9u grid={grid}
+Xgrid6 g5 0 step_grid t0=31.4u grid={grid}
+Rgrid grid_top 0 1k
+
+.subckt step_grid top bottom t0=0 grid=50p
+Vfine top mid PULSE(0 1m {t0} 1f 1f {grid/2} {grid} {4n/grid})
+Vcoarse mid bottom PULSE(0 1m {t0+4n} 1f 1f {2*grid} {4*grid} {26n/(4*grid)})
+.ends step_grid
+
+* FRONT END AND LOADS
+Xdivider pad store vrest reset_store range vdd 0 kawmon_divider
+Xbias nbias vdd 0 kawmon_bias
+Cw_store store 0 20f  $ wiring to both detector inputs
+Cw_hold hold 0 8f  $ detector to buffer input
+Cw_vrest vrest 0 30f
+Cw_nbias nbias 0 15f
+Cadc out 0 2p
+
+.control
+set num_threads=1
+save v(src) v(store) v(hold) v(vdd)
+tran 1n 32.6u 0 2n
+write steps_rect.raw
+alterparam rise=2n
+alterparam decaying=1
+alterparam source_resistance=1500
+reset
+tran 1n 32.6u 0 2n
+write steps_decay.raw
+.endc
