@@ -8,6 +8,7 @@ from pathlib import Path
 
 WHOLE_CIRCUIT_BUDGET_S = 120
 DROOP_BUDGET_S = 300
+STEP_BUDGET_S = 60
 
 
 def cpu_seconds(folder):
@@ -32,7 +33,12 @@ def main():
     for folder, seconds in rows:
         bench = folder.parent.name
         whole = "Xkawmon " in (folder / "run.sp").read_text()
-        budget = DROOP_BUDGET_S if bench == "droop" else WHOLE_CIRCUIT_BUDGET_S if whole else "none"
+        if bench == "droop":
+            budget = DROOP_BUDGET_S
+        elif bench.endswith("_steps"):
+            budget = STEP_BUDGET_S
+        else:
+            budget = WHOLE_CIRCUIT_BUDGET_S if whole else "none"
         print(f"| {bench} | {folder.name} | {seconds:.1f} | {budget} |")
 
 
