@@ -4,9 +4,9 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv rtl rtl-bench tables function test signoff check plots bench-cpu clean
+.PHONY: all venv rtl rtl-bench loopbreak tables function test signoff check plots bench-cpu clean
 
-all: venv rtl
+all: venv rtl loopbreak
 
 # PYTHON ENVIRONMENT
 # The kawmon package runs from the project root, where signoff starts its post scripts.
@@ -23,6 +23,15 @@ build/rtl/kawmon_seq.vvp: rtl/kawmon_seq.sv rtl/kawmon_seq_cosim.sv
 	iverilog -g2012 -Wall -o $@ -s kawmon_seq_cosim $^
 
 rtl: build/rtl/kawmon_seq.vvp
+
+# BROKEN-LOOP DETECTOR COPIES
+# The stability benches break each detector's loop at the gate of xpair_hold.
+LOOPBREAK := $(patsubst cells/%.sp,build/loopbreak/%_loopbreak.sp,cells/kawmon_peak_pos.sp cells/kawmon_peak_neg.sp)
+
+build/loopbreak/%_loopbreak.sp: cells/%.sp scripts/loop_break.py
+	$(PYTHON_BASE) scripts/loop_break.py $< $@
+
+loopbreak: $(LOOPBREAK)
 
 # SEQUENCER TESTBENCH
 # signoff runs this in its own run folder, passed as RTL_BENCH_DIR.

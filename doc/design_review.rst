@@ -146,3 +146,86 @@ These cases were found by reading the plan and the specification. Each one held 
      - ``rtl`` bench (``benches/kawmon_seq_tb.sv``): 16468 checks against a cycle-count model, with
        arms inside running sequences and a reset in the middle of one; planted fault
        ``store_released_first``
+
+Review of the third detector cut
+--------------------------------
+
+The first circuit read 10% steps 22 to 30% short and large steps 4% long. A first plan for the
+third cut (a standing current through a mirrored pass device, a matched sink on the hold and a
+peak latch) was read from the specification and that plan alone, by hand calculation, and
+dropped. The revised plan (a diode drive that becomes a mirror as the pass current rises, with a
+defined conductance on the drive node) was read again the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The decaying pulse never sets the latch. Store falls at 0.17 to 1.7 V/us, slower than the
+       armed follower's slide, so the hold tracks the decay and never passes the trip. The
+       decaying-pulse slope would be near zero.
+     - high
+     - No standing current reaches the hold. The loop is one-way from ready.
+     - ``peak_pos_steps`` and ``peak_neg_steps`` (decaying shape); slope rows of the decaying
+       pulse
+   * - 16
+     - The budgets contradict one another. A 5 mV trip bounds the standing current to 1.25 uA,
+       which puts the mirror pole at 0.36 of the crossover (33 to 38 degrees at 0.1 V/us).
+     - high
+     - Latch and standing current dropped. The drive node's capacitance sets the slow-rate margin.
+     - phase margin rows at 0.1 and 125 V/us; ``supply_current``
+   * - 17
+     - In the negative detector the Miller capacitor returns to a drive node that is
+       low-impedance once the pass conducts. With the hold that makes two integrators and a
+       negative margin at both tracking rates.
+     - high
+     - A resistor in series with the Miller capacitor, its zero about five times below the
+       crossover.
+     - ``stability_neg`` rows
+   * - 18
+     - Every arm would end with the latch set, because the drive node starts at its rail after
+       the clamp and the standing current needs 20 ns to pull it through 0.5 V.
+     - high
+     - Latch dropped. Any state element in a detector is cleared after its drive has settled.
+     - ``baseline_*`` rows; ``rtl`` bench
+   * - 19
+     - With the mirror pole at twice the crossover a step overshoots 4 to 7%, and a latch fast
+       enough for the hold-loss budget freezes the crest (+4.8% on the slope).
+     - high
+     - Latch dropped. The margin budget holds at every pass current between the two tracking
+       rates.
+     - ``peak_*_steps`` (``worst_ratio_error_pct``); margin sweep of the stability benches
+   * - 20
+     - With the drive node's conductance left to the amplifier's output resistance, the off-state
+       gain is 90 to 240 and the margin at 25 nA is 7 to 28 degrees for any sizing.
+     - high
+     - A defined conductance at the drive node sets the off-state gain to 20 to 25.
+     - stability rows at 0.1 V/us; ``peak_*_steps`` (``acquire_10_ns``, 10% points)
+   * - 21
+     - The margin is lowest near 1 to 1.6 uA of pass current, where 45 degrees needs M C_X under
+       about 60 fF.
+     - high
+     - Budget line M C_X under 60 fF; 6 ns of turn-on allowed at ss_cold.
+     - margin sweep over pass current (``worst_margin_deg``)
+   * - 22
+     - A one-way loop keeps any overshoot. A large step ends its slew 50 to 110 mV short, and at
+       45 degrees the overshoot is 47% of that.
+     - high
+     - 70 degrees where a full-scale step ends its slew, 45 at the locked rates.
+     - ``slew_margin_deg`` of the stability benches; ``peak_*_steps`` at 100%
+   * - 23
+     - A guarded positive pass pair sized for 60 uA at 0.25 V of overdrive carries about 110 fF
+       of gate, more than any drive within 35 uA moves fast enough.
+     - high
+     - The positive pass gate area comes down.
+     - ``peak_pos_steps`` at ss_cold; droop and burst rows
+   * - 24
+     - A follower in the negative drive leaves the common-source pfet 0.12 to 0.17 V at ss_cold.
+     - medium
+     - A plain diode drive for the negative detector.
+     - ``peak_neg_steps`` at ss_cold
