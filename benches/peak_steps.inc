@@ -8,9 +8,11 @@ Rrest rest_src vrest 1k
 
 * ARM SEQUENCE
 * One arm every 5.5 us, as the sequencer drives it: reset_hold for 500 ns, reset_store for 2.5 us,
-* 200 ps edges through 1 kohm. Each event comes 300 ns after ready would rise.
-Vreset_hold reset_hold_drv 0 PULSE(0 {vdd} 100n 200p 200p 500n 5.5u 6)
-Vreset_store reset_store_drv 0 PULSE(0 {vdd} 100n 200p 200p 2.5u 5.5u 6)
+* 200 ps edges through 1 kohm. Each event comes 300 ns after ready would rise. The record starts
+* inside the first arm, so the operating point has store and the far plates on vrest. Starting
+* with the resets low left store 21 mV above rest when the first arm released the holds.
+Vreset_hold reset_hold_drv 0 PULSE({vdd} 0 600n 200p 200p {5u-200p} 5.5u 6)
+Vreset_store reset_store_drv 0 PULSE({vdd} 0 2.6u 200p 200p {3u-200p} 5.5u 6)
 Rreset_hold reset_hold_drv reset_hold 1k
 Rreset_store reset_store_drv reset_store 1k
 Vrange range_drv 0 0

@@ -184,3 +184,185 @@ rows failed at every corner whatever the pulse did. The host compares a new base
 last accepted one, so the bench now starts with a clean arm and prints the magnitude of the
 change from it. A step 3 pulse then moves the baseline 7 to 22 mV at the three corners, and a
 step 2 pulse 1.6 mV at tt (schematic, ``signoff sim signoff/kawmon.toml arm_disturbance``).
+
+Detector step benches
+---------------------
+
+``peak_pos_steps`` and ``peak_neg_steps`` run one detector from the divider, the bias cell and the
+buffer, through six arms, each followed by one event, first with 66 ps edges and then with the
+decaying shape. The first version started the record with both resets low and raised them
+100 ns later. The operating point then had store and the far plates of the 16 V array floating,
+and store was still 21 mV above rest when the first arm released the holds (1.0018 V at 2 us).
+The positive hold cannot follow store down, so every design read the first event, the 10% step,
+about 70% short. The record now starts inside the first arm, with both resets asserted at the
+operating point. The third positive cut went from -71% to -5.6% at 10% (66 ps edges, tt,
+schematic, ``signoff sim`` of ``peak_pos_steps`` before and after the change).
+
+Halving the step limit (grid of 25 ps instead of 50 ps in the first 4 ns of each event, 1 ns
+instead of 2 ns elsewhere) moved no figure by more than 0.1 points on the second cut
+(``peak_pos_steps`` at tt, schematic: slope error +12.488% against +12.479%, 10% step -76.80%
+against -76.72%, first-version bench).
+
+Detector loop benches
+---------------------
+
+The stability benches run each detector from the divider and the bias cell, with the buffer on
+its hold. In the AC runs store rests on vrest through the divider's own reset gate, as in step 2
+of the arm, because the divider gives store no other DC path. A current source on the hold sets
+the pass current to the hold capacitance times the tracking rate. The deck's ``hold_cap``
+(0.30 pF positive, 0.29 pF negative) is the 0.25 pF capacitor with its wiring, the buffer gate
+and the detector's own devices, measured at tt with the detector in reset. A cell that changes
+its hold must change it too.
+
+The loop is broken at the gate of xpair_hold in a copy of the cell that
+``scripts/loop_break.py`` writes into ``build/loopbreak/`` (``make loopbreak``, part of
+``make all``). The copy is rebuilt from the cell, so the benches follow the design. A source in series with the gate (DC 0) keeps the
+closed-loop operating point. We first took T from that voltage injection alone, but the gate is
+not small against the hold. It is 19 fF in the positive detector and 6 fF in the negative one,
+against about 0.3 pF. Compared with the combined voltage and current injection, the voltage run
+alone read 0.6 to 2.1 degrees too much margin, so the benches now combine both runs.
+
+Each bench sweeps the pass current over 16 log steps between the two tracking rates and prints
+the worst margin and where it occurs. It also runs a full-scale step (0.25 V at store), takes the
+largest hold slope times ``hold_cap`` as the slew current, and prints the margin there. The slope
+is taken from 0.5 ns after the pad edge, because the edge itself couples a short, steeper step
+of a few mV onto the positive hold.
+
+Closed loop against broken loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the methods on the committed second-cut cells (schematic, commit 2a0af06).
+The first column is the former bench (ideal 2 uA bias, input from an ideal source at 1.125 V or
+0.875 V through 50 ohm, 10 fF for the buffer, 0.25 pF of tracking capacitance, T = H/(1 - H)).
+The others are from the new ``stability_pos`` and ``stability_neg`` at the named corner: the
+closed-loop method on the new front end, the broken loop with both injections, and its voltage
+run alone. Margins are in degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - detector
+     - corner
+     - rate (V/us)
+     - former bench
+     - closed loop
+     - broken loop
+     - voltage run alone
+   * - positive
+     - tt
+     - 0.1
+     - 74.4
+     - 72.0
+     - 72.8
+     - 74.6
+   * - positive
+     - tt
+     - 125
+     - 52.9
+     - 52.4
+     - 50.7
+     - 52.5
+   * - positive
+     - ss_cold
+     - 0.1
+     - 50.5
+     - 41.9
+     - 41.1
+     - 42.5
+   * - positive
+     - ss_cold
+     - 125
+     - 53.9
+     - 53.8
+     - 52.1
+     - 53.8
+   * - positive
+     - ff_hot
+     - 0.1
+     - 56.6
+     - 56.2
+     - 62.9
+     - 64.9
+   * - positive
+     - ff_hot
+     - 125
+     - 50.4
+     - 50.8
+     - 49.1
+     - 51.2
+   * - negative
+     - tt
+     - 0.1
+     - 77.3
+     - 76.1
+     - 74.9
+     - 76.1
+   * - negative
+     - tt
+     - 125
+     - 48.7
+     - 49.6
+     - 48.9
+     - 49.6
+   * - negative
+     - ss_cold
+     - 0.1
+     - 72.9
+     - 73.6
+     - 72.3
+     - 73.2
+   * - negative
+     - ss_cold
+     - 125
+     - 51.0
+     - 51.9
+     - 56.7
+     - 57.7
+   * - negative
+     - ff_hot
+     - 0.1
+     - 57.8
+     - 51.9
+     - 53.0
+     - 53.9
+   * - negative
+     - ff_hot
+     - 125
+     - 50.0
+     - 44.8
+     - 43.8
+     - 44.5
+
+The two methods on the same front end agree within 1.7 degrees except in two cases. The positive
+loop at ff_hot and 0.1 V/us reads 6.7 degrees more margin broken. The closed-loop method assumes
+that the OTA sees only the difference between in and hold, and the skewed pair and the mirror
+make the two paths differ. That exceeds our 5 degree tolerance, so the rows are judged on the broken loop. The
+negative loop at ss_cold and 125 V/us differs by 4.8 degrees, but there the hold sits 125 mV
+above store and the loop is compressed (unity gain at 39 MHz, against 77 MHz at 23 uA).
+
+The larger shifts come from the front end, not the method:
+
+- The bias cell's current falls at ss_cold and rises at ff_hot. The positive detector draws
+  20 uA at ss_cold and 38 uA at ff_hot from the bias cell, against 26 and 31 uA from the ideal
+  reference (``detectors`` bench, new and former). With an ideal 2 uA
+  reference and 0.25 pF of tracking capacitance in a scratch copy of the new bench, the positive
+  slow margin at ss_cold is 49.3 degrees instead of 41.1, and the negative fast margin at ff_hot
+  48.7 instead of 43.8.
+- The tracking current on the full hold capacitance is 16 to 20% above the 0.25 pF figure. At
+  ss_cold with the bias cell the negative second cut sinks it only with the hold 106 mV above
+  store at 31 uA and 125 mV above at 36 uA.
+- Store at 1.125 V (positive) or 0.875 V (negative) instead of rest changed the margins by under
+  1 degree at ss_cold and raised the slow margins at ff_hot by 13 (positive) and 16 degrees
+  (negative), so rest is the harder level there. These came from scratch copies with vrest moved,
+  with the voltage run alone.
+
+On these cells two locked rows are missed, the positive slow rate at ss_cold (41.1 degrees) and
+the negative fast rate at ff_hot (43.8 degrees). The sweep finds worst margins of 31.7 to
+49.1 degrees and slew margins of 41.9 to 57.5 degrees, against the 45 and 70 degrees that the
+third cut must meet.
+
+The ``detectors`` bench keeps the baseline, supply current, pass overdrive and leak figures on
+the same divider and bias, and drops its step, decay and acquisition parts, which the step
+benches now cover. It went from 148 s to 1.6 s of CPU at tt (one ngspice run of each deck). The pass overdrive matches the
+former bench (0.478 against 0.477 V at ss_cold, 0.901 against 0.909 V at ff_hot). The CPU of
+each stability bench rose from 0.3 s to about 9 s at tt, for 36 AC runs and one transient.
