@@ -13,34 +13,60 @@ xinv4n kick kick_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xinv4p kick kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about twice the n width for even edges
 
 * TAIL
-xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 6 uA each from the 2 uA reference
-xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ repeated, not m, for separate mismatch
-xtail3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ repeated, not m, for separate mismatch
-xtail4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ repeated, not m, for separate mismatch
+xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38  $ 6.4 uA each from the 2 uA reference
+xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38  $ repeated, not m, for separate mismatch
+xtail3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38  $ repeated, not m, for separate mismatch
+xtail4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38  $ repeated, not m, for separate mismatch
+xtail5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38  $ 32 uA in all, the most that keeps the armed supply under 35 uA
 
 * INPUT PAIR AND MIRROR
-* The hold side of the pair is 1.9 times wider, so the hold settles 10 to 35 mV under in instead of
-* far above it. The pass pair still conducts nanoamperes with its gate 0.15 V below vdd.
-xpair_hold mirror hold tail vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 1.9 times the in side, sets the baseline
-xpair_in drive in tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong inversion lowers the output floor
-xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ wider for a lower saturation voltage
-xload_out drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ keeps gain near vdd, where the pass turns off
+* The tail node drops when in falls back below hold, and the gate capacitance of xpair_hold
+* carries that step into the hold. A small pair keeps it under 0.5 mV.
+xpair_hold mirror hold tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 0.24 mS on 5 fF of gate
+xpair_in drive in tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matches the hold side
+xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ near weak inversion, low saturation voltage
+xload_out drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ saturated with drive 0.23 V under vdd, 4 um keeps its drain small on drive
 
-* ZERO AT THE DRIVER
-xrzero drive zero vss sky130_fd_pr__res_high_po w=1 l=50  $ about 16 kohm, damps the large-step overshoot
-xczero zero vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 290 fF, sets the slow and fast margins
+* DRIVE NODE
+* The resistor sets the off-state gain gm1/g near 25. The diode pair takes over once the pass
+* device conducts a few microamperes, and the pass pair then copies its current 3.4 times.
+xrgain drive source vss sky130_fd_pr__res_high_po w=0.35 l=105  $ 105 kohm
+xrsource vdd source vss sky130_fd_pr__res_high_po w=2 l=1  $ about 360 ohm, shared source of diode and pass
+xdiode_outer diode_middle drive source vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ M = 3.4, 44 uA of slew current at tt
+xdiode_inner drive drive diode_middle vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ stacked like the pass pair
 
 * PASS PAIR
-* The pass devices are low-threshold because regular ones had under 0.1 V of overdrive at ss_cold with
-* in at 1.25 V. Off, the gate is at vdd and the shunt holds the middle node on vrest, so the inner device
-* sees about 0.8 V of reverse gate drive and only the outer device leaks, into vrest.
-xrdegen vdd source vss sky130_fd_pr__res_high_po w=1 l=5  $ about 2 kohm, bounds the pass current
-xpass_outer middle drive source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ minimum lvt length, 31 uA at ss_cold
-xpass_inner hold drive middle vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same size as the outer device
-xshunt middle drive vrest vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regular threshold, outpulls the outer device near vdd
+* The pass devices are low-threshold because regular ones have under 0.1 V of overdrive at ss_cold
+* with in at 1.25 V. The middle node carries a fixed sink, so an acquisition ends where the outer
+* device no longer outpulls it, at a current that tracks nbias instead of a drive voltage. Off, the
+* middle node sits under vrest and the inner device sees reverse gate drive.
+xpass_outer middle drive source vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ 37.5 uA at 0.99 V of gate drive
+xpass_inner hold drive middle vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ same size as the outer device
+xsink middle nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.45 uA, the end-of-acquisition current
+xguard vdd vrest middle vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the idle middle node under vrest
+xshunt middle drive vrest vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ cuts the inner device once drive nears the source, for ff_hot
+
+* STOP COMPARATOR
+* Compares the middle node with drive. While the inner device conducts, the middle node sits above
+* drive. The 4.8 to 1 pair trips once it falls under drive plus about 50 mV, a few nanoamperes
+* through the inner device at tt, and then switches a second sink onto the middle node that cuts
+* the inner device off. No switched current reaches drive.
+xcmp_drive cmp_out drive cmp_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wide side sets the trip offset
+xcmp_middle cmp_mirror middle cmp_tail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmp_tail cmp_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.32 uA
+xcmp_diode cmp_mirror cmp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmp_load cmp_out cmp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* STOP SWITCH
+* cmp_out falls only to the comparator tail level, so it drives a pfet against a small sink rather
+* than an inverter.
+xstop_p stop_on cmp_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstop_n stop_on nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.17 uA, releases within 10 ns
+xstop_switch middle stop_on stop_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstop_sink stop_low nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 0.7 uA
 
 * RESET CLAMP AND PRESET
-xclamp drive reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ outruns the 25 uA tail
+xclamp drive reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ outruns the 32 uA tail
 * The preset is a gate pair, because at ss_cold even the low-threshold nfet has only 0.62 V of Vgs
 * at 1.0 V and leaves a hold above 1.1 V where it was.
 xpreset hold reset_on vrest vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ low threshold, minimum charge
