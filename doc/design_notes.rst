@@ -366,3 +366,637 @@ the same divider and bias, and drops its step, decay and acquisition parts, whic
 benches now cover. It went from 148 s to 1.6 s of CPU at tt (one ngspice run of each deck). The pass overdrive matches the
 former bench (0.478 against 0.477 V at ss_cold, 0.901 against 0.909 V at ff_hot). The CPU of
 each stability bench rose from 0.3 s to about 9 s at tt, for 36 AC runs and one transient.
+
+Third detector cut
+------------------
+
+The third cut loads the drive node of each detector with a diode of the pass type, which the pass
+pair mirrors, and with a defined conductance (a res_high_po). The off-state gain is then set by
+that conductance instead of the amplifier's output resistance, and once the pass device conducts
+a few microamperes the diode takes over and the pass is driven in current mode. Candidates were
+compared at tt on the schematic with the step benches ``peak_pos_steps`` and ``peak_neg_steps``
+and with broken-loop stability benches that sweep the pass current between the two tracking rates.
+
+Positive detector
+~~~~~~~~~~~~~~~~~
+
+The OTA output (``drive``) is loaded by a 105 kohm res_high_po to the pass source, which sets the
+off-state gain gm1 / g near 23, and by a stacked diode of two pfet_01v8_lvt devices. The guarded
+series pass pair mirrors the diode M times, so at full current the loop is an integrator with
+unity gain near M gm1 / (2 pi C_hold). The zero network of the second cut is gone.
+
+The candidates ran as scratch copies of the cell in ``build/dev/pos/{a,b,c}`` through the scratch
+configurations ``build/dev/pos_a.toml``, ``pos_b.toml`` and ``pos_c.toml``. Their step figures
+predate the step bench's first-arm fix and come from ``settled``, a scratch copy of
+``peak_pos_steps`` that holds the first reset_hold to 2 us (A alone ran on ``peak_pos_steps``, so
+its 10% figures do not compare). Margins come from a scratch copy of ``stability_pos`` that took T
+from the voltage injection alone and needed the hold within 0.1 V of store to regulate. Sizes are
+W/L in um, errors in percent, margins in degrees at the pass current in uA.
+
+==== ============================================ ================== ========== ======== =====
+name change                                       rect 10 / 30 / 100 decay 10 / worst    slew
+                                                                     100        margin   (uA)
+==== ============================================ ================== ========== ======== =====
+A    first build, M = 2.5, pair 8/0.5,            -72 / -11.5 / -2.4 -91 / -4.5 49 at 9  28.6
+     load 4/0.5, regular shunt
+B    load 10/0.35, lvt shunt 1/0.15, M = 3        -9.2 / -4.5 / +1.8 -25 / +1.0 47 at 14 30.7
+C    B with a 4/0.35 pair                         -8.3 / -3.5 / -0.5 -25 / -1.7 50 at 14 32.3
+D    C with a 30 uA tail                          -8.3 / -3.5 / +0.4 -25 / -1.2 47 at 23 37.3
+E    D, diode 0.8, pass 2.4, load 6/0.35,         -6.7 / -2.7 / -0.5 -18 / -2.2 55 at 14 35.8
+     pair 3/0.35, shunt 4/0.15
+F    E with a 4/0.3 shunt                         -5.4 / -2.2 / -0.4 -20 / -2.9 54 at 14 34.8
+==== ============================================ ================== ========== ======== =====
+
+- In A the 4/0.5 mirror load was in triode with ``drive`` 0.11 V under vdd, and its lost current
+  left the hold 39 mV above store after the kick. A 10/0.35 load keeps it saturated.
+- When in fell back after an event, the 18 fF gate of the 8/0.5 xpair_hold coupled 1.6 mV of the
+  tail node's 27 mV drop into the hold (B). A 4/0.35 pair has nearly the same gm on a third of the
+  gate, and the step fell to 0.6 mV.
+- A higher off-state gain overshoots large steps, because the last microampere of pass current
+  decays with C_X / g. Gains near 45 and 90 on C read 100% steps +6.3 and +10.1% and 10% steps
+  -7.1 and -14.8%, so the gain stays near 23, inside the budget's 20 to 25.
+- With a 24 uA tail, C could not carry 23 uA with the hold within 0.1 V of store, because the
+  resistor takes up to 8 uA at full drive. A fifth tail unit (D, 30 uA) restored it.
+- The drive pole sets the margin above 5 uA. 7 fF added to ``drive`` in D cost 4 degrees there,
+  and the smaller drive node of E raised the worst margin from 47 to 55 degrees.
+- M = 2 on C kept 58 degrees up to 14 uA but gave only 25.8 uA of slew current. A stronger
+  low-threshold shunt on D (2 and 4 um at 0.15 um) read 100% steps +2.4 and +4.5%.
+
+We chose F (diode 0.8/0.35, pass 2.4/0.35, M = 3, 30 uA tail, lvt pair 3/0.35, mirror 6/0.35).
+Among the candidates that carry 23 uA it has the flattest rectangular transfer (slope +0.14%,
+30 to 100% within -2.2 to -0.4%) at one degree less margin than E, with M C_X about 54 fF and
+5 fF of pass gate against 110 fF for the guarded 60 uA pair. Its stability copy gave 74.4 degrees
+at 30 nA, and ``detectors`` through the scratch configuration ``build/dev/pos_main.toml`` (F in the
+cell) gave a pass overdrive of 0.68 V and 31.0 uA armed at tt, and 0.54 V at ss_cold.
+
+F left the end of acquisition open. The hold creeps toward its rest offset by about 0.5 mV per
+e-fold of time, for 3.3 us in the baseline and 100 ns in an event, so small steps read about
+1.5 mV short. The shunt ends an acquisition only where it outpulls the outer pass device, and the
+middle node then hangs near 1.5 V. F also did not regulate at 37.5 uA, and with no corner sizing
+``peak_pos_steps`` (``pos_main.toml``) read 30 to 100% steps 6 to 23% short at ss_cold.
+
+Positive stop latch
+~~~~~~~~~~~~~~~~~~~
+
+The revision keeps the drive of F, resizes it and adds a stop latch:
+
+- M went to 3.4 (diode 0.7/0.35) and the tail to 32 uA, so the loop carries 37.5 uA (125 V/us on
+  the bench's 0.3 pF) at every corner. A 4/0.35 OTA load takes drain capacitance off ``drive``.
+- A stop latch ends each acquisition. Once the shunt outpulls the outer pass device, the middle
+  node falls under about 1.57 V, where xsense (pfet 1.5/0.35 against a 0.37 uA sink) and an
+  inverter turn on xlatch_up (pfet_01v8 0.42/15, 0.34 uA) from vdd into ``drive``. The shunt then
+  cuts the inner pass device off, and pass current on the next step releases the latch.
+
+The baseline now moves 0.1 mV between 80 ns and 3.3 us after the kick, against 2.1 mV in F.
+Variants ran as scratch copies in ``build/dev/pos2/<name>/`` through the scratch configurations
+``build/dev/pos2_<name>.toml``, on a copy of the fixed ``peak_pos_steps`` that saves inner nodes
+(same figures, checked on v27) and a copy of the present ``stability_pos``, so F's margins differ
+from those above. Hold is hold minus store in mV at 37.5 uA, from an operating-point copy.
+
+==== ================================= ===================== ============== ==== =========== ====
+name change                            rect 10 / 30 / 100    decay 10 / 100 hold worst, slew slew
+==== ================================= ===================== ============== ==== =========== ====
+F    F as it stood                     -5.55 / -2.00 / -0.40 -19.9 / -2.93  -147 53.7, 59.3  39.4
+v1   F, tail 33 uA, diode 0.6 (M = 4)  -5.63 / -2.02 / +0.46 -20.0 / -1.18  -117 46.1, 48.8  48.2
+v2   v1, inner pass device 4.8         -5.14 / -1.81 / +5.87 -18.8 / +2.67  -99  36.8, 37.8  57.9
+v4   v1, shunt 2/0.15                  -8.72 / -3.07 / -0.60 -24.2 / -2.68  -117 47.7, 50.5  48.8
+v6   F, 0.2 uA latch sink from middle  -4.80 / -1.80 / -0.25 -16.9 / -1.70  -148 54.1, 59.9  39.9
+v8   v6 with a 0.84 uA sink            -5.82 / -2.12 / +0.08 -16.3 / -1.06  -148 54.0, 60.0  40.1
+v11  F, drive lift 0.65 uA, xsense 2   -0.32 / -0.33 / -1.22 -27.5 / -3.70  -159 53.7, 59.9  37.9
+v13  F, drive lift 0.34 uA, xsense 4   -4.46 / -1.70 / -0.22 -14.7 / -1.54  -153 53.8, 59.5  38.6
+v15  v13, xsense 2                     -3.73 / -1.20 / -0.27 -10.7 / -1.67  -153 53.6, 59.0  38.6
+v16  v13, xsense 1                     -13.6 / -3.23 / -1.16 -20.8 / -2.85  -147 53.6, 58.7  38.6
+v17  v1 with the v15 latch             -7.61 / -2.96 / +1.25 -15.4 / +0.17  -121 44.7, 48.8  47.5
+v18  v17, OTA load 4/0.35              -1.32 / -1.18 / +1.56 -7.94 / +0.52  -116 46.1, 51.3  48.1
+v21  v18, tail 32 uA                   -2.62 / -1.53 / +1.51 -9.47 / +0.54  -119 46.6, 51.9  46.9
+v23  v21, xsense 1.5                   -1.35 / -0.92 / +1.46 -7.08 / +0.47  -115 46.5, 50.9  46.8
+v24  v23, diode 0.65 (M = 3.7)         -1.74 / -0.85 / +0.74 -7.46 / -0.21  -120 48.4, 52.9  45.4
+v26  v24, xsense 1.2                   -17.4 / -5.48 / -0.57 -25.4 / -1.44  n/a  48.4, 53.6  45.4
+v27  v24, diode 0.7 (M = 3.4)          -2.40 / -0.88 / +0.13 -8.24 / -0.86  -124 50.2, 54.4  44.1
+==== ================================= ===================== ============== ==== =========== ====
+
+- A wider inner pass device (v2) raises M, because the pass pair then conducts more than the diode
+  at the same gate voltage. 90 and 100% steps overshot by 5.3 and 5.9%. A smaller shunt (v4)
+  saves gate area on ``drive`` but ends acquisitions later, so it stays 4/0.3.
+- A comparator on a replica of the outer device (v3) never opened its switch, because a 1.2 um
+  lvt pfet carries more than the 9 nA reference with ``drive`` 0.02 V under its source. The hold
+  ran more than 140 mV past store.
+- A latch that sinks current from the middle node (v6, v8) leaves that node between two current
+  sources near 1.45 V, and the baseline still crept 1.6 mV. Lifting ``drive`` (v11 on) turns the
+  outer device down and lets the shunt pull the middle node 0.15 V under ``drive``.
+- A 0.65 uA lift (v11, xlatch_up 0.42/8) chattered on the decaying pulse with 2.7 mV of hysteresis
+  and read it -27.5% at 10%. The lift is 0.34 uA from v13 on, with about 1.4 mV of hysteresis.
+- The trip level is sensitive. With xsense at 1 and 1.2 um (v16, v26) a step ends before the
+  middle node reaches the trip, and at 2 um (v21) the latch tripped at 37.5 uA, inside the locked
+  fast row. At 1.5 um it stays off there and trips at 45 uA.
+- Small changes of ``drive`` move the 10% figure by several percent (v17, v18), because the latch
+  stops the hold wherever the ringing of ``drive`` first dips the middle node under the trip.
+- A 33 uA tail (v18) drew 34.94 uA armed on ``detectors``, too close to 35, so the tail is 32 uA.
+- At 37.5 uA the OTA sinks the resistor (9.4 uA) and diode (11.2 uA) currents, and the pair is
+  steered 28.1 to 4.7 uA with the hold 124 mV under store. A few mV would need M near 30 with no
+  resistor current, far outside the M C_X budget. The bench's test (within 0.25 V) is met.
+
+v27 went into the cell, because v24 gave 44.9 degrees at 125 V/us at ff_hot, under the locked 45,
+where v27 gives 46.9. Through the scratch configuration ``build/dev/pos2.toml`` on the cell,
+``peak_pos_steps`` at tt reads a slope of +0.002%, rectangular steps within -2.40 to +0.13% and
+decaying pulses -8.24 to -0.86% from 10 to 100%, and acquire_10 of 13.7 ns. ``stability_pos``
+gives 73.7 degrees at 0.1 V/us, 53.4 at 125 V/us, 50.2 worst at 23 uA and 54.4 at the end of the
+slew (44.1 uA). ``detectors`` gives 33.75 uA armed and a pass overdrive of 0.742 V. The droop,
+supply-burst and kT/C rows were not run.
+
+Single runs at the corners, with no corner sizing, leave these open:
+
+- The 10% step misses its 1% by 1.4 points at tt, and decaying pulses are caught at tens of
+  nanoamperes, still on the subthreshold slope. The trip must follow a defined pass current.
+- The slew-end margin is 54.4, 57.6 and 54.1 degrees at tt, ss_cold and ff_hot, against 70.
+- At ss_cold xsense never trips, the latch never acts and the hold creeps (10% step -57.8%). The
+  trip must be referred to the pass source or to ``drive`` instead of vdd.
+- At ff_hot steps from 30% up read 15.9 to 18.9% long, the sweep has 28.4 degrees at 0.84 uA
+  (35.9 without the latch, v25), and the bias cell sets 49.5 uA of armed supply.
+
+Negative detector
+~~~~~~~~~~~~~~~~~
+
+The nfet pass pair is driven from a node loaded by an nfet diode stack that it mirrors (M of about
+2 to 2.5) and by a res_high_po to vss. The OTA output carries a pfet diode, which the common-source
+device mirrors with ratio K down to zero current. The off-state gain A = K gm1 R_drive then has no
+subthreshold gm in it, and R_drive and the bias cell's resistor are both res_high_po, so A follows
+the bias to first order.
+
+Loop figures come from a scratch broken-loop sweep (``build/dev/neg/mksweep.sh``, gate of
+xpair_hold driven through 1 F, DC through 1 GH, 25 nA to 31.25 uA). Step figures are
+``peak_neg_steps`` before its first-arm fix, through the scratch configurations ``negc.toml`` and
+``negc2.toml`` in ``build/dev/``.
+
+- The second cut, for reference (negc), read 10% steps -21.7%, 100% +2.2% and decaying 10% -45.3%.
+- A is voltage mode, with a res_high_po from the OTA output to the mirror node. At 140 kohm A was 18
+  near off but 2.8 at 31 uA, with 12 to 18 degrees from 1 to 31 uA from the OTA output pole. A
+  Miller capacitor made that worse (4 to 16 degrees), because it returns to a drive node that is low
+  impedance once the pass conducts. Steps read +20% at 10%, -37.5% at 30% and +15% at 100%.
+- B is current mode (cell ``bsel``, negc, K = 1.5). A is 20.7 at 25 nA. The sweep gives 68 degrees
+  at 25 nA, 28 to 30 from 1 to 3 uA and 84 at 31.25 uA. Steps read slope -0.77%, worst -14.9%,
+  +12.1 / -13.8 / -1.37% at 10 / 30 / 100%, decaying 100% -2.10%, acquire_10_ns 7.2.
+- B with 100 kohm and K = 2 (negc2) has A of 19 and 27 to 31 degrees at 1 to 3 uA, and reads
+  slope +1.94%, worst -11.9% and +7.1 / -10.9 / +0.44% at 10 / 30 / 100%.
+- B with 100 kohm and K = 1.5 has A of 14.6 and 48 to 50 degrees, but the resistor then takes
+  8.8 uA and the pass cannot reach 31.25 uA (not run on the step bench).
+- The first B (M = 4, 10 fF Miller) had -3 to +7 degrees from 1 to 10 uA, because the drive pole
+  sat on the crossover (M C_X near 80 fF). M = 2 and 2 fF gave 20 to 30, and K went from 1 to 1.5
+  because K I_tail M was only 24 uA.
+- B overshoots every slew by up to 22 mV, because it has 28 to 45 degrees from 1 to 10 uA, where
+  the slew ends. The baseline then sits 22 mV under store and small steps read wrong both ways.
+
+A scratch copy of ``stability_neg`` on B's broken-loop copy (``neg_stab``, negc) gives 69.5
+degrees at 0.1 V/us, no fast, worst or slew-end margin, and 28.4 uA of slew current. Through
+``build/dev/neg.toml`` B reads -16.5% worst at ss_cold, and at ff_hot 10% events never turn the
+pass on. We kept B, the only candidate whose off-state gain is defined near off.
+
+Negative revision at tt
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The revision keeps B and changes its sizing and the end of each acquisition. Loop figures are
+from a scratch sweep with an ideal 2 uA reference, step figures from ``peak_neg_steps`` before its
+first-arm fix through ``build/dev/neg2_<variant>.toml`` on scratch copies in ``build/dev/neg2/``.
+
+- The 2 fF Miller branch is gone. With a diode on ``ota`` it loads ``drive`` with (1 + K) C_M, and
+  removing it raised the margin at 1.6 uA from 28 to 38 degrees (sweeps base and nm).
+- A 1 uA sink on ``ota`` with a lower R_drive raises the ``ota`` pole and adds K M I_sink to the
+  slew. The pre-bias K I_sink R_drive stays near 0.2 V, because at 0.4 V (va) the hold crept
+  25 to 28 mV under store.
+- The diode and stage are pfet_01v8 at L 0.15 um, whose gm over gate capacitance is higher. The
+  margin at 1.6 uA rose from 55 to 64 degrees (vb to vd).
+- K = 2.5 and M = 1.2 keep K M and gained 2 to 3 degrees at 1 to 3 uA. R_drive is 72 kohm and
+  the tail 20 uA, to keep the slew.
+- A pfet_01v8_lvt shunt ends each acquisition at a defined pass current instead of letting the hold
+  creep about n Vt / A per e-fold of time. Events ended within 0.5 mV of their end by 8 ns (vg). At
+  0.42/0.35 um it left 56 to 61 degrees at 25 nA, so it is 0.42/0.7 um (74 degrees).
+- A kick inverter at L 6 um stretches the kick to about 10 ns, so it no longer overshoots rest.
+  The worst step went from -4.2% (vg) to -2.8% (vi).
+- xpair_hold is 0.6/0.15 um. At 2/0.5 um its channel charge lifted the hold 2.8 mV after a
+  full-scale step, and the small pair has a tenth of that charge at about the same gm.
+
+The chosen cell is in ``cells/``. On the fixed ``peak_neg_steps`` (scratch configuration
+``build/dev/neg2.toml``) it reads a slope of -2.42%, rectangular steps of -0.50 to -2.88% and
+decaying pulses of -5.92 to -11.85% from 10 to 100%, and acquire_10_ns 76.9. A scratch copy of
+``stability_neg`` on its broken-loop copy (``neg2_stab``) gives 75.2 degrees at 0.1 V/us, 89.9 at
+125 V/us, 71.7 worst at 2.09 uA and 89.8 at the end of the slew (36.1 uA). It is the only variant
+with 70 degrees over the whole sweep. vi reads better (-2.8% worst) at 55 degrees, vl (-4.1%) at 61.
+
+- The decaying pulse is open. The loop lag costs about 4.3 tau / 150 ns, 4.0% with tau of 1.4 ns.
+  One percent needs M K gm1 near 830 uS, four times the present, and moves the crossover to about
+  450 MHz, where ``ota`` and ``drive`` would cost about 65 degrees. This topology with a 0.25 pF
+  hold cannot meet both the decaying-pulse line and the 70 degree line.
+- At rest after an acquisition the pass gate stays at 0.44 to 0.47 V and the shunt keeps the pair
+  off, so the specification's 0.1 V holds only in the hold state. The droop bench was not run.
+- Run once at each end (``neg2.toml``), the cell reads -1.73% worst at ff_hot and -58.7% at
+  ss_cold, where the regular-threshold diode holds ``ota`` at 0.62 to 0.68 V and xpair_hold leaves
+  saturation. Low-threshold diode and stage (vq) still read -42.5% there and cost 9 degrees at tt.
+- The specification describes a Miller-compensated stage, and this cut has none. The diode and
+  stage are a mirror inside the stage, not OTA mirror loads, which stay pfet_01v8_lvt at 0.35 um.
+
+Negative detector third cut, corner sizing
+------------------------------------------
+
+The cut keeps topology B: a five-transistor OTA with a pfet diode on ``ota``, a common-source pfet
+that mirrors it into ``drive``, and ``drive`` loaded by the mirrored nfet diode stack and a
+res_high_po to vss. The series pass pair still has its middle node shunted to vrest. Five things
+changed from the tt revision: the pass pair mirrors the diode stack with M = 2 instead of 1.2, the
+input pair is 3/0.15 um instead of 0.6/0.15 um, the shunt is a fixed current instead of a device
+gated by ``drive``, a Miller branch of 20 fF in series with 200 kohm runs from ``ota`` to
+``drive``, and the low-threshold diode and stage of the intermediate candidates went back to
+regular devices at L = 0.15 um.
+
+Every figure is schematic. The cell in ``cells/`` was run through ``build/dev/neg3.toml``, which
+includes the project configuration (``stability_neg`` after ``make loopbreak``, ``peak_neg_steps``,
+and the whole-circuit benches, whose positive detector is the one in ``cells/`` at the time of the
+run). Candidates were generated by ``build/dev/neg3/mk.py`` into ``build/dev/neg3/<tag>/`` and run
+through ``build/dev/neg3_<tag>.toml``: ``stab`` is ``stability_neg`` on a loop-break copy of the
+candidate, ``op`` prints operating points at 29 nA to 36.25 uA, and ``probe`` is the step deck
+saving ``drive``, ``middle``, ``ota`` and ``tail``. The summaries are ``build/dev/neg3/<tag>.log``.
+
+What failed and why
+~~~~~~~~~~~~~~~~~~~
+
+- The fast rate at ss_cold. The tt revision carried 22.5 uA but not 36.25 uA: the operating
+  point with 36.25 uA drawn from the hold left the hold 1.11 V from store, so no fast margin was
+  printed, and the full-scale step slewed at 18.6 uA (``stability_neg``, ss_cold, neg3, tt
+  revision). At ss_cold the stage mirrors the diode with only 1.7 to 1.9 (diode Vsd 1.1 V, stage
+  Vsd 0.7 V), the tail gives 17.4 uA, and the resistor takes 10 to 12 uA at full drive. We moved M
+  from 1.2 to 2 (diode stack 0.75/0.15 um). The final cell carries 36.25 uA at ss_cold with
+  84.5 degrees.
+- The tail node at ss_cold. A full-scale event takes in and the hold to 0.75 V. The 0.6/0.15 um
+  pair needs 0.81 to 0.84 V of Vgs at 5 to 9 uA there, so the tail node sat at 15 mV and the tail
+  current collapsed (probe, candidate ``c3``, ss_cold: 100% event 35 mV short at 99 ns, tail node
+  0.016 V). The rectangular errors grew with amplitude to -12.8% at 100%. A 3/0.15 um pair brought
+  100% to -1.4% (``c6``). Channel charge in weak inversion goes with I L squared, not with W, so
+  the pair stays at minimum L.
+- The end of acquisition at ss_cold. The shunt gated by ``drive`` needs about 0.6 V of Vsg at
+  ss_cold, and the pass device about 0.6 V of Vgs. Their sum is more than the 1 V between vrest and
+  vss, so the shunt never conducted and the hold crept for the whole event. In the probe of the tt
+  revision at ss_cold the middle node sat at 45 mV, the hold moved 1 mV per 30 ns at 99 ns, and the
+  baseline sat 26 mV above store. At ff_hot both thresholds fall, so a shunt that is right at tt is
+  strong there and absent at ss_cold.
+- A fixed shunt with its n-well on vdd (0.42/8 um) gave 60 nA at ss_cold and 434 nA at ff_hot.
+  At ff_hot that was below what the outer device carries with ``drive`` at its rest level, so the
+  hold leaked through the inner device and the baseline sat 78 mV under store (probe, ``c3``,
+  ff_hot, 10% rect -13.2%).
+- The stage ratio. The regular pfets at L = 0.15 um mirror with 1.9 at ss_cold, 4.5 at tt and 15.7
+  at ff_hot at rest (operating points of the tt revision, ``op``), because the stage's Vsd is up to
+  1.5 V against the diode's 0.4 to 1 V. Low-threshold devices at 0.35 um fix the ratio and the
+  headroom but cost 5 to 9 degrees from 1 to 10 uA (``c3`` against ``d1``: tt worst 49.4 against
+  54.7 degrees), so we kept the regular devices.
+
+Fixes
+~~~~~
+
+- The shunt is a pfet_01v8_lvt of 1/20 um with its gate on vss and its n-well on vrest, so it sees
+  a fixed 1 V of gate drive and no body effect. It supplies roughly 0.1 to 0.5 uA over the corners
+  (a single device at 0.42/20 um gave 145 nA at tt and 236 nA at ff_hot in a DC run). An
+  acquisition ends where the outer device carries less than that, at every corner. The loop at a
+  pass current I then behaves as the loop at I plus the shunt current, because the inner device
+  acts as a cascode on the outer one, so the low end of the margin sweep moves to the margins near
+  0.5 uA.
+- The Miller branch is back, as the specification describes the stage. The sweep shows what it
+  does (``stab``, tt, margins at 29 nA / 121 nA / 503 nA / 2.1 uA / 8.7 uA / 36.25 uA):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - branch
+       - zero
+       - tt
+       - ff_hot
+     * - none (``d1``)
+       -
+       - 59 / 62 / 62 / 56 / 58 / 73
+       - 66 / 64 / 63 / 53 / 49 / 64
+     * - 10 fF alone (``d4``)
+       -
+       - 44 / 41 / 36 / 28 / 28 / 49
+       - worst 22.3 at 5.4 uA
+     * - 5 fF, 800 kohm (``f1``)
+       - 40 MHz
+       - 54 / 55 / 51 / 41 / 43 / 64
+       - worst 35.8 at 5.4 uA
+     * - 10 fF, 400 kohm (``d3``)
+       - 40 MHz
+       - 54 / 59 / 59 / 51 / 50 / 68
+       - 60 / 60 / 60 / 50 / 44 / 58
+     * - 20 fF, 200 kohm (chosen)
+       - 40 MHz
+       - 51 / 58 / 63 / 60 / 59 / 72
+       - 55 / 56 / 60 / 59 / 54 / 64
+     * - 40 fF, 100 kohm (``g3``)
+       - 40 MHz
+       - 44 / 51 / 59 / 65 / 66 / 75
+       - 48 / 48 / 54 / 60 / 63 / 70
+
+  With ``ota`` diode-loaded, a bare capacitor multiplies into a pole at ``ota`` by the stage gain
+  and costs 25 to 30 degrees. Above its zero the branch is a resistor from ``drive`` back to
+  ``ota``, which lowers the drive gain where the drive pole is near the crossover. A smaller
+  resistor does more of that, a larger capacitor costs more below the zero, where the slow rate
+  crosses at 20 to 25 MHz. At 20 fF and 200 kohm the zero is at 40 MHz, a fifth of the 200 MHz
+  crossover near 5 uA, and the mid-range margins rise by 4 to 5 degrees at tt and 6 at ff_hot
+  while the slow rate loses 8 degrees at tt. On the step bench it took the tt worst from -3.41%
+  to -1.91% and the 10% rectangular step from -1.44% to +0.59% (``d1`` against the final cell).
+- Lowering the drive resistor to 56 kohm (``e2``) gave ff_hot 48 degrees without the chosen
+  branch, but slowed the 10% turn-on (acquire_10_ns 12.6 ns) and read the 10% steps 2 to 5% short.
+  A 4/0.15 um pair (``h1``) helped the ss_cold large steps (100% -2.3%) and cost 5 degrees at
+  ff_hot. A 16 uA tail (``h2``) lost the fast rate at ss_cold. None of these is in the cell.
+
+The final cell
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - phase_margin_slow_deg (45)
+     - 50.5
+     - 57.5
+     - 55.4
+   * - phase_margin_fast_deg (45)
+     - 72.0
+     - 84.5
+     - 64.1
+   * - worst_margin_deg (45)
+     - 50.5 at 29 nA
+     - 57.5 at 29 nA
+     - 54.3 at 47 nA
+   * - slew_current_ua, slew_margin_deg (70)
+     - 46.0, 76.7
+     - 26.1, 76.5
+     - 74.2, 76.2
+   * - slope_error_pct
+     - -0.19
+     - -2.34
+     - +0.92
+   * - worst_ratio_error_pct (1)
+     - -1.91 (decaying 10%)
+     - -5.02 (decaying 100%)
+     - -6.57 (decaying 10%)
+   * - rect 10 / 30 / 50 / 70 / 90 / 100%
+     - +0.59 / -0.38 / -0.26 / -0.15 / -0.15 / -0.21
+     - +0.50 / -1.37 / -1.38 / -1.46 / -2.20 / -3.09
+     - -3.18 / -0.63 / +0.04 / +0.32 / +0.44 / +0.46
+   * - decaying 10 / 30 / 50 / 70 / 90 / 100%
+     - -1.91 / -1.37 / -1.00 / -0.84 / -0.86 / -0.96
+     - -3.82 / -3.66 / -3.32 / -3.34 / -4.14 / -5.02
+     - -6.57 / -1.40 / -0.43 / -0.04 / +0.13 / +0.17
+   * - hold_shift_mv (0.25)
+     - -0.0035
+     - -0.0041
+     - -0.0066
+   * - acquire_10_ns
+     - 11.0
+     - 16.7
+     - 12.7
+
+Margins are ``stability_neg`` and steps ``peak_neg_steps``, both through neg3. The slew current at
+ss_cold is the full-scale step's transient slope. The operating point with 36.25 uA is still held
+near store there, which is what the fast row uses.
+
+The gate
+~~~~~~~~
+
+From the probe runs of the same cell (``neg3_g2``, probe):
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - tt
+     - ss_cold
+     - ff_hot
+   * - armed rest, 5 ns before an event
+     - 0.52 V (middle 0.37 V)
+     - 0.62 V (middle 0.27 V)
+     - 0.41 V (middle 0.43 V)
+   * - hold, 1 us after a 10% event
+     - 0.12 V
+     - 0.23 V
+     - 0.21 V
+   * - hold, 1 us after 30 / 50 / 100% events
+     - 0.001 / 0.000 / 0.000 V
+     - 0.000 V
+     - 0.058 / 0.024 / 0.011 V
+
+At armed rest the gate sits where the outer device carries the shunt current, because the loop
+ends every acquisition there. The middle node then cuts the inner device off, which is what keeps
+the hold still. At ff_hot it does not: the middle node sits at the gate level, because the
+fixed shunt current is below what the outer device carries at 0.41 V, and the armed hold creeps
+down to 34 mV under store. The 0.1 V line is met in the hold state from 30% up and missed after a
+10% event (0.12 V at tt), where the store returns only 25 mV above the hold and A of about 16 takes
+``drive`` down by 0.4 V only. Meeting it at rest needs hysteresis. We tried a weak nfet from ``drive`` to vss gated by the
+middle node, which pulls the gate down once the middle node rises (``k1``, 0.42/2 um, tt): the
+steps improved (rectangular 30 to 100% within 0.1%, decaying -0.38 to -0.98%, but 10% rectangular
++1.95%) and the gate went to 0.054 V after a 10% event, but it stayed at 0.52 V at armed rest (middle node 0.37 V, under the nfet's threshold), and the slow-rate margin fell to 43.6 degrees, under the locked 45. A weaker device
+(``k2``, L = 6 um) gave 35.9 degrees, because the middle node then closes a second loop around the
+pass pair at low current. Neither is in the cell.
+
+Decaying pulse against margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt the decaying steps read -0.84 to -1.91%, against -0.15 to +0.59% for the rectangular
+ones. The loop time constant at full current is C_hold / (M K gm1) with gm1 near 0.28 mS, M 2 and
+K 2.5 at tt, 0.21 ns on paper. In the broken loop the unity gain at 36 uA is 222 MHz at tt, a time
+constant of 0.72 ns, so the lag costs about 4.3 x 0.72 / 150, 2.1%, at tt, and 1.4% at ff_hot
+(297 MHz). One percent needs the crossover near 450 MHz with the margin kept. Where the crossover
+rose above 270 MHz in our candidates (M of 2.4 in ``e3``, ff_hot at 310 MHz), the margin near
+5 to 9 uA fell to 36 degrees, so the budget's 0.5 ns line and the 70-degree line still conflict.
+The small decaying steps read worse than the large ones because the end of acquisition, not the
+lag, dominates there: the hold stops where the pass current falls under C_hold times the decay
+rate, 48 nA at 10%, which is under the shunt current at every corner.
+
+Whole circuit
+~~~~~~~~~~~~~
+
+The hard rows, neg figures, final cell (neg3):
+
+- droop_neg -0.50 / -0.52 / -0.50 mV at tt / ss_cold / ff_hot (85 C), 1 ms -5.0 / -5.2 / -4.9 mV.
+  neg_idle_drift is -7.7 / -7.4 / -7.9 mV, the same as with the tt revision.
+- burst_4v_neg +0.041 / -0.009 / +0.055 mV, burst_16v_neg +0.038 / -0.011 / +0.055 mV.
+- baseline_4v_rect333 18.3 / 32.5 / -33.6 mV, baseline_16v_rect333 15.3 / 30.8 / -36.8 mV (worst
+  of both holds; at ff_hot the negative hold is the worst, by our own split of the raw file with
+  the project's measurement code). The tt revision gave -26.8 and -29.6 mV at ff_hot.
+- neg slope in transfer_4v_rect333 +0.46 / -0.66 / +0.28%, transfer_16v_rect333 +0.16 / -1.54 /
+  +0.31%.
+- function_typical 4 captures at tt, supply_current 107.7 uA at tt (106.2 uA with the tt
+  revision).
+
+Open
+~~~~
+
+- neg_held_step: met at no corner. tt -1.91% (decaying 10%), ss_cold -5.02% (decaying 100%),
+  ff_hot -6.57% (decaying 10%). The ss_cold large steps read short by the input range (-3.1% at
+  100%) and by the channel charge of the wider pair (about 1 mV after the pulse). The ff_hot 10%
+  steps read 0.8 mV (rect) and 1.6 mV (decaying) short.
+- The gate at rest is at 0.52 to 0.62 V, and 0.12 to 0.23 V after a 10% event.
+- The baseline offset is about +31 mV at ss_cold (hold above store), from the diode's resting
+  current, which at ss_cold is four times the 1 uA sink, and -34 mV at ff_hot from the creep at
+  rest. The 16 V baseline at ff_hot (-36.8 mV) is 3.2 mV inside the 40 mV line.
+- The stage ratio still spreads from 1.7 to 15 over the corners.
+
+Positive detector, corner sizing
+--------------------------------
+
+The positive detector now ends each acquisition at a defined current instead of a drive voltage.
+A fixed sink of 0.45 uA (nfet_01v8 0.42/1 um from nbias) replaces the drive-gated shunt on the
+middle node of the pass pair, so the inner pass device carries the outer current less 0.45 uA and
+an acquisition ends where the outer device no longer outpulls the sink. A small comparator (an
+nfet_01v8_lvt pair of 2 and 0.42 um on a 0.32 uA tail, gates on drive and on the middle node)
+watches the middle node against drive. Once the middle node falls under drive plus about 50 mV,
+the comparator switches a second sink of about 0.7 uA onto the middle node, which cuts the inner
+device off. The stop latch of the previous revision (xsense, xlatch_up and the inverter) is gone,
+so drive carries no switched current and no large gate. An nfet_01v8_lvt clamp with its gate on
+vrest holds the idle middle node under vrest (about 0.9 V at tt), and a small drive-gated shunt
+(0.5/0.3 um) is kept for ff_hot.
+
+Unless a line says otherwise, the figures come from ``signoff sim`` on the schematic. Candidates
+were copies in ``build/dev/pos3/<name>/`` run through ``build/dev/pos3_<name>.toml``, with a
+stability copy (``build/dev/pos3/<name>/stab.sp``, which includes the candidate's broken-loop copy
+from ``scripts/loop_break.py``) and ``dbgsteps``, a copy of ``peak_pos_steps`` that also saves
+drive, middle, source and the comparator nodes. Its figures equal those of ``peak_pos_steps``
+(checked on the chosen cut at tt and ss_cold). The chosen cut is in the cell and was run through
+``build/dev/pos3.toml``, which includes ``signoff/kawmon.toml``, one corner at a time with
+``--samples 0``.
+
+Candidates
+~~~~~~~~~~
+
+Rect is the 66 ps step at 10 / 30 / 100% of full scale, decay the decaying pulse at 10 / 100%.
+Margins are slow, fast and worst over the sweep (degrees).
+
+===== ================================================ ======================================= ==========================
+name  change from the latch revision                   dbgsteps rect, decay (%)                stability_pos
+===== ================================================ ======================================= ==========================
+a     latch and shunt out, 0.17 uA sink on the middle   tt -19.0 / -6.63 / -1.84,              tt 85.9, 56.1, 53.1
+      node through a cascode gated by vrest             -40.7 / -6.37
+b     0.45 uA sink to vss, vrest clamp                  tt -10.5 / -3.71 / -0.88,
+                                                        -25.6 / -2.71
+c     1.1 uA sink                                       tt -8.03 / -2.87 / +0.71,
+                                                        -19.1 / -0.65; ff_hot -36.5 / -13.1 /
+                                                        -3.95
+f     88 nA fixed sink, replica trip (1 um copy of     tt -26.7 / -9.28 / -2.55,
+      the outer device into 0.17 uA) switching a 1 uA   -48.7 / -7.40
+      saturated source into drive
+h     replica trip as in f, no fixed sink, switching    tt -1.47 / -0.53 / 0.00,                ff_hot no slow margin,
+      0.45 uA onto the middle node and 0.32 uA into     -19.3 / -4.98                           loop out of regulation
+      drive                                                                                     at 30 to 78 nA
+j     h with a 0.32 uA replica sink                     tt -1.14 / -0.41 / +0.38,
+                                                        -10.6 / -2.32
+k     comparator middle against drive (1 / 0.5 um),     tt -6.54 / -2.39 / -0.61,
+      0.32 uA sink, switched 0.45 uA sink               -27.2 / -3.25
+p     k with a 2 / 0.42 um pair                         tt -2.80 / -1.12 / -0.16,
+                                                        -21.8 / -2.24
+q     p with a 0.45 uA fixed sink                       tt -2.10 / -0.90 / -0.02,               tt 81.0, 55.0, 51.8
+                                                        -18.7 / -1.31; ss_cold -5.42 / -1.79 /  ss_cold 78.8, 63.2, 54.6
+                                                        -0.22; ff_hot -36.9 / -9.46 / -2.40     ff_hot 86.9, 50.0, -82.6
+r     q with a 0.7 uA switched sink                     ff_hot -34.1 / -2.77 / -0.15            ff_hot 86.6, 50.0, -82.9
+v     r with a 2/0.3 um drive-gated shunt               tt -1.62 / -0.72 / +0.97,               ff_hot 72.7, 48.6, 46.9
+                                                        -17.3 / +0.01; ff_hot -8.88 / +6.91 /
+                                                        +10.3
+x     r with a 1/0.3 um shunt                           ff_hot -5.03 / +2.64 / +7.72
+y     r with a 0.5/0.3 um shunt (chosen)                tt -1.85 / -0.82 / +0.12,               tt 80.3, 54.7, 51.5
+                                                        -18.3 / -0.99; ss_cold -5.37 / -1.77 /  ss_cold 78.2, 63.0, 54.3
+                                                        -0.20; ff_hot -5.28 / -0.81 / +5.88     ff_hot 78.7, 49.7, 48.8
+===== ================================================ ======================================= ==========================
+
+On the detectors bench at ff_hot the positive baseline read 48.3 mV for r, -3.9 mV for v, -8.9 mV
+for a 4/0.3 um shunt (w), 2.4 mV for x and 6.1 mV for y.
+
+Failures and their causes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- A fixed sink alone (a, b, c) defines where an acquisition ends but not how sharply. Once the
+  outer current nears the sink current, the middle node settles between two current sources near
+  the drive level (1.50 V in a), where the inner device still passes a fraction of a nanoampere.
+  The baseline crept 2.3 mV over 3 us in a, and small steps read short by that creep. A larger
+  sink helps (c) but costs armed supply current, and at ff_hot the creep was worse (c, -36.5% at
+  10%).
+- A lift of drive does not stop the hold while the inner device still conducts. In f and g the
+  replica trip set, but the OTA took back the 1 uA lift through a few mV of further creep, and the
+  hold still moved 3 mV in 3 us. Switching a sink onto the middle node (h) stops the hold at once,
+  since it cuts the inner device off whatever the drive does. The baseline then moved under
+  0.01 mV in 3 us.
+- A stop at a pass current above the 0.1 V/us row's 30 nA fails that locked row. The replica trip
+  of h stopped at about 0.42 uA of pass current, so at ff_hot the stability bench's DC points from
+  30 to 78 nA settled with the latch set and the hold 0.68 to 0.87 V off store, and no slow
+  margin was printed. A trip on the pass current must sit below 30 nA at every corner, where a
+  replica of a few nanoamperes trips in hundreds of nanoseconds. We therefore compare the middle
+  node with drive. While the inner device conducts, the middle node sits above drive, and the
+  comparator stays clear of every tracking current of the sweep at tt and ss_cold.
+- With only the comparator and the switched sink (r), the positive baseline at ff_hot was 48 mV.
+  At ff_hot the outer device carries the stop current with drive 0.14 V under the source, where
+  xload_out leaves saturation, and the acquisition after the kick overshot to +44 mV within 20 ns
+  and kept creeping. The function bench read a 49.4 mV baseline there, over the 40 mV limit, and
+  the sweep showed -82.9 degrees at 0.52 uA, where the comparator sat in its linear range. A small
+  drive-gated shunt restores a drive-voltage stop where drive nears the source, which only ff_hot
+  reaches. 2 um (v) read +10.3% at 100% at ff_hot, and 0.5 um (y) +5.9%.
+- The comparator trip is a fixed 50 mV above drive, so the inner current at the trip moves with
+  the threshold of the low-threshold pfet. At ss_cold the middle node rests 0.2 V above drive and
+  the comparator never trips (dbgsteps y, ss_cold). The fixed sink still ends the acquisition,
+  with the creep of candidate c, and the 10% step reads -5.4%.
+
+Runs of the chosen cut
+~~~~~~~~~~~~~~~~~~~~~~
+
+All from ``signoff sim build/dev/pos3.toml BENCH --corner CORNER --samples 0`` on the cell,
+schematic. Droop runs at 85 C. Mismatch samples were not run.
+
+============================ =================== =================== ===================
+figure (row)                 tt                  ss_cold             ff_hot
+============================ =================== =================== ===================
+phase margin 0.1 V/us        80.3 deg            78.2 deg            78.7 deg
+phase margin 125 V/us        54.7 deg            63.0 deg            49.7 deg
+worst margin over the sweep  51.5 deg (23 uA)    54.3 deg (14.5 uA)  48.8 deg (23 uA)
+slew margin, slew current    58.2 deg, 45.7 uA   59.6 deg, 32.2 uA   54.8 deg, 56.1 uA
+droop_pos (100 us), 1 ms     -0.096, -0.95 mV    -0.29, -2.83 mV     +0.053, +0.47 mV
+burst_4v_pos, burst_16v_pos  +0.003, +0.002 mV   0.000, +0.14 mV     +0.14, +0.04 mV
+baseline, function           10.9 mV             32.5 mV             -34.5 mV
+baseline, 4v / 16v rect333   10.9 / 8.1 mV       32.5 / 30.8 mV      -33.2 / -34.6 mV
+function captures            4                   3                   4
+supply_current (monitor)     108.3 uA            89.4 uA             137.5 uA
+pos_idd (detectors)          34.5 uA             28.1 uA             47.1 uA
+pos_baseline (detectors)     7.5 mV              -8.0 mV             6.1 mV
+pos_pass_overdrive           0.74 V              0.56 V              0.83 V
+far_plates store / overrange -0.055 / -0.057 mV  -0.049 / -0.048 mV  -0.068 / -0.063 mV
+far_plates false positive    0.002 mV            0.002 mV            0.27 mV
+arm_step3_visible            21.6 mV             12.1 mV             23.4 mV
+pos_held_step (worst ratio)  -18.3%              -15.9%              -10.2%
+pos_hold_shift               0.009 mV            0.015 mV            0.004 mV
+acquire_10                   57.5 ns             39.2 ns             9.0 ns
+slope, 4v / 16v rect333      +2.74 / +1.17%      +6.78 / +1.84%      +8.63 / +8.70%
+symmetry, 4v / 16v rect333   0.93 / 1.14%        2.37 / 2.40%        6.62 / 7.12%
+settle, 4v rect333           79 ns               126 ns              66 ns
+============================ =================== =================== ===================
+
+The whole-circuit baselines of 30 to 35 mV at ss_cold and ff_hot belong to the negative detector
+(detectors bench: negative baseline 31.3 and -34.2 mV). The monitor's 137.5 uA at ff_hot and the
+ss_cold function capture that reads 116.6 mV on the positive 4 V event are discussed below.
+
+What stays open
+~~~~~~~~~~~~~~~
+
+- Decaying pulses still read short at tt: -18.3% at 10% and -1.0% at 100%. The decaying pulse is
+  caught when its tracking current has fallen under the fixed sink's 0.45 uA, and the hold then
+  lags store by the offset of that current.
+- At ss_cold the comparator never trips (see above), the baseline creeps 0.8 mV over 8 us, and the
+  positive 4 V function capture reads 116.6 mV, 6.7% short of 125 mV, so function_corners counts
+  3 captures there. The row function_typical holds at tt (4 captures). The whole-circuit 4 V
+  positive slope is +6.8%. The trip must follow the inner device's threshold, for example by
+  comparing the middle node with drive shifted by the gate voltage of a low-threshold pfet at a
+  reference current.
+- At ff_hot large steps read +5 to +6% long, and the whole-circuit positive slope is +8.6% with
+  symmetry 6.6 to 7.1%. The drive-gated shunt ends the baseline acquisition early there.
+- The slew margin is 55 to 60 degrees against 70, and the fast-rate margin at ff_hot is 49.7
+  degrees, 0.3 under the 50 degrees wanted before extraction.
+- The armed supply is 34.5 uA at tt, 0.5 uA under the 35 uA line. The always-on sink, the
+  comparator tail and the switched sink add about 1.5 uA to the OTA. The monitor draws 137.5 uA at
+  ff_hot (supply_current), over the 130 uA that the row sets at tt. The positive detector draws
+  47.1 uA there, against 49.5 uA in the latch revision, and its share follows the tail mirror.
+- far_plates_after_negative reads -12.6% at tt, -42.8% at ss_cold and -7.2% at ff_hot. The row was not among those
+  this work set out to hold, and its history was not checked.

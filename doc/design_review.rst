@@ -229,3 +229,176 @@ defined conductance on the drive node) was read again the same way.
      - medium
      - A plain diode drive for the negative detector.
      - ``peak_neg_steps`` at ss_cold
+
+Review of the chosen third cut
+------------------------------
+
+The cut chosen for each detector after the comparison at tt was read from the specification and
+its plan alone, by hand calculation with the plan's figures, before the corner sizing. A second
+reading covered the positive detector's stop latch, which the revision at tt added. The "covered
+by" column names the run of the final cells (``signoff run signoff/kawmon.toml``, schematic)
+unless it names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Positive: what stops the hold is a drive voltage, not a pass current. The middle-node shunt
+       outpulls the outer pass device only softly at tt, so the hold creeps 0.5 mV per e-fold of
+       time (1.75 mV between a 100 ns event and a 3.3 us baseline). At ss_cold its body-biased
+       threshold keeps it off while the pass conducts (15 to 17 mV short). At ff_hot the baseline
+       stops 6 mV under store and steps read 9 to 18% long.
+     - high
+     - Positive: a fixed 0.45 uA sink from nbias on the middle node replaces the
+       drive-gated shunt, and a comparator of the middle node against drive switches a second
+       0.7 uA sink on once the inner device has stopped, so the hold stops within 0.01 mV over
+       3 us at tt. A 0.5/0.3 um drive-gated shunt is kept, because at ff_hot the baseline
+       otherwise ends 48 mV off. At ss_cold the comparator does not trip and the fixed sink alone
+       ends an acquisition (10% step -5.4%). The slope and symmetry rows at ss_cold and ff_hot
+       stay open.
+     - ``peak_pos_steps`` at every corner; whole-circuit slope and symmetry rows
+   * - 26
+     - Negative: the pass gate rests at 0.40 V after an exact baseline acquisition, not within
+       0.1 V of ground. The middle node sits at 0.21 to 0.26 V with the shunt off, and the armed
+       hold creeps about 1.9 mV per e-fold at 85 C.
+     - high
+     - The shunt is a fixed current (a long pfet_01v8_lvt with its gate on vss and its n-well on
+       vrest), so every acquisition ends at the same pass current and the hold stops. The gate is
+       within 0.1 V of ground in the hold state after events of 30% and more (0.000 to 0.058 V),
+       0.12 to 0.23 V after a 10% event, and 0.41 to 0.62 V at armed rest, where the loop
+       regulates. A pull-down of the gate from the middle node improved the steps but cut the
+       slow margin to 36 to 44 degrees, under the locked 45, and was not kept. The armed-rest
+       level stays open (``signoff/pending``).
+     - scratch copy of ``peak_neg_steps`` saving drive and the middle node, every corner;
+       ``droop`` (idle drift)
+   * - 27
+     - Both: the 125 V/us row needs 37.5 uA on the real 0.3 pF hold node. The negative cut
+       reached 28.4 uA and the positive cut had no operating point within 0.1 V of store.
+     - high
+     - Negative: M = 2 and a 20 uA tail with K = 2.5, sized on 0.29 pF (36.25 uA carried at every
+       corner, 84.5 degrees at ss_cold). Positive: 32 uA tail and M = 3.4, so the 37.5 uA point exists at every corner (54.7,
+       63.0 and 49.7 degrees at tt, ss_cold and ff_hot).
+     - ``stability_pos`` and ``stability_neg`` (fast rate and the top point of the sweep), every
+       corner
+   * - 28
+     - Both: 70 degrees where the slew ends conflicts with an off-state gain of 20 or more (M C_X
+       under 1.55 C / A). The negative cut had 28 to 30 degrees from 1 to 3 uA and kept a 22 mV
+       overshoot from every slew.
+     - high
+     - Negative: A lowered to about 16, Miller branch by the rule, regular short devices at
+       ``ota``. Slew margin 76.2 to 76.7 degrees at every corner, turn-on of a 10% step 11 to
+       17 ns (against 5 ns in the plan). Positive: worst margin 48.8 to 54.3 degrees over the sweep, slew margin 54.8 to
+       59.6 degrees, short of 70 (``signoff/pending``).
+     - ``slew_margin_deg`` and ``worst_margin_deg`` of the stability benches; ``acquire_10_ns``
+   * - 29
+     - Negative: baselines of successive arms differed by 22 mV, outside the host's 3 mV window.
+     - medium
+     - The overshoot is gone with the margin of finding 28 and the slowed kick edge. All six
+       baselines of the step bench agree within 0.01 mV at every corner.
+     - scratch copy of ``peak_neg_steps`` saving the baselines, every corner
+   * - 30
+     - Both: the decaying pulse loses about 4.3 tau / 150 ns, so 1% needs tau under 0.35 ns. The
+       per-step line of 1% cannot be met, while the fitted slope is probably safe.
+     - medium
+     - None in this cut. The negative loop's crossover at 36 uA is 222 MHz (tau 0.72 ns, about
+       2.1%), and candidates above 270 MHz fell to 36 degrees near 5 to 9 uA. The per-step rows
+       ``pos_held_step`` and ``neg_held_step`` stay open with their figures.
+     - ``peak_*_steps`` (decaying points), every corner
+   * - 31
+     - Both: the input pair's channel charge moves onto the hold when in returns after an event
+       (about 1 mV positive, 3 mV negative), which the baseline does not see.
+     - medium
+     - Negative: minimum-length pair, kept at W = 3 um for headroom at ss_cold. About 1 mV is
+       still lost at the trailing edge at ss_cold (30 to 70% read -1.4% against within 0.3% at
+       99 ns). Positive: the 3/0.35 um pair is kept, and the hold moves 0.004 to 0.015 mV after a
+       pulse. The trailing edge was not sampled on its own.
+     - ``peak_*_steps``; scratch copy sampling the hold before and after the trailing edge
+   * - 32
+     - Negative: the Miller branch (2 fF, 19 kohm) has its zero at 4.2 GHz, compensating in name
+       only.
+     - medium
+     - 20 fF MIM in series with 200 kohm, zero at 40 MHz, about a fifth of the crossover near
+       5 uA. It raised the 1 to 10 uA margins by 4 to 6 degrees and cost 8 at the slow rate at tt.
+     - ``stability_neg`` sweep, every corner
+   * - 33
+     - Both: the hand count of drive-node capacitance misses the resistors' poly-to-substrate
+       capacitance (14 to 20 fF), which the extracted front end will add.
+     - medium
+     - Not addressed on the schematic. It is a check for the drawn front end.
+     - stability benches on the extracted front end (not yet drawn)
+   * - 34
+     - Negative: with the gate at 0.40 V while armed, a 1 ns supply edge lifts the pass gate about
+       50 mV, on each of 100 edges; the kick plate rests at vdd.
+     - medium
+     - The burst shift was measured after the changes of finding 26 (under 0.06 mV at every
+       corner). The kick plate stays on vdd.
+     - ``supply_burst_4v`` and ``supply_burst_16v``, every corner
+   * - 35
+     - Both: 8 pA is 2.8 mV per 100 us on 0.29 pF, the 1 ms stretch has no margin, and leakage was
+       quoted at 27 C within ngspice's default gmin and abstol.
+     - low
+     - The droop rows were run at 85 C at every corner. The runs keep ngspice's default gmin and
+       abstol, and leakage and creep are not reported apart.
+     - ``droop`` at 85 C, every corner; ``detectors`` (leak figures)
+   * - 36
+     - Both: detector acquisition measured at 44 to 100 ns against the 20 ns budget line, which
+       with the buffer's 250 ns exceeds 300 ns on paper.
+     - low
+     - The reading time is judged through the buffer by the settle rows. A positive 10% step is within 2% after 9 to 58 ns on the step bench.
+     - settle rows of the transfer benches at ss_cold
+   * - 37
+     - Positive: the source resistor is res_high_po of 2 um width, not a standard width, and costs
+       11 to 24 mV of headroom.
+     - low
+     - Not changed on the schematic. The width is settled when the front end is drawn.
+     - ``detectors`` (pass overdrive); DRC of the drawn front end
+   * - 38
+     - Positive stop latch: its trip watches the middle node against vdd, which also reaches the
+       trip level during a full-current slew (1.57 V at 45 uA). The trip moves +0.13 V at ss_cold
+       (never trips) and -0.11 V at ff_hot (three edges per acquisition).
+     - high
+     - The latch is removed. A replica of the outer device tripping on the pass
+       current stopped above the 30 nA of the slow tracking row and lost that locked row at
+       ff_hot, so the trip compares the middle node with drive and switches a sink on the middle
+       node. It does not trip at ss_cold (finding 25).
+     - ``peak_pos_steps`` and ``stability_pos`` at every corner
+   * - 39
+     - Positive stop latch: the switched source's 50 fF gate in triode hangs about 25 fF on drive
+       and moves about 33 fC at each edge, which can chatter at the start of small acquisitions.
+     - high
+     - No switched current reaches drive. The switched sink acts on the middle
+       node.
+     - ``stability_pos`` sweep; ``peak_pos_steps`` (10% points)
+   * - 40
+     - Positive stop latch: at ss_cold rectangular readings are 15 mV short, the symmetry at 90%
+       about 6.7%, and a 10% step takes 431 ns.
+     - high
+     - ss_cold now reads -5.4, -1.8 and -0.2% at 10, 30 and 100% (66 ps), and a
+       10% step settles in 39 ns. The whole-circuit positive slope at ss_cold stays open.
+     - ``peak_pos_steps`` at ss_cold; symmetry and settle rows at ss_cold
+   * - 41
+     - Positive stop latch: acquisitions do not end at the same offset (kick +15 mV, rectangular
+       within the 1.4 mV hysteresis, decaying 2 to 6 mV short).
+     - medium
+     - Not met. The decaying 10% pulse is caught once its tracking current has
+       fallen under the 0.45 uA sink and reads -10 to -18% (``signoff/pending``).
+     - ``peak_pos_steps`` (decaying points)
+   * - 42
+     - Positive: the 125 V/us row passes at ff_hot by only 1.9 degrees with a 3 fF wire estimate on
+       drive.
+     - medium
+     - 49.7 degrees at ff_hot on the schematic, above the locked 45. The
+       extracted figure is a check for the drawn front end.
+     - ``stability_pos`` at ff_hot
+   * - 43
+     - Positive: on a supply edge the middle node, a balance of two subthreshold currents, can lift
+       the inner device into conduction while armed or holding.
+     - medium
+     - The latch is removed. The burst shift is under 0.15 mV at every corner.
+     - ``supply_burst_4v`` and ``supply_burst_16v``, every corner
