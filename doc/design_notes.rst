@@ -1000,3 +1000,126 @@ What stays open
   47.1 uA there, against 49.5 uA in the latch revision, and its share follows the tail mirror.
 - far_plates_after_negative reads -12.6% at tt, -42.8% at ss_cold and -7.2% at ff_hot. The row was not among those
   this work set out to hold, and its history was not checked.
+
+Positive detector, corner slope and symmetry
+--------------------------------------------
+
+We tried to bring the whole-circuit positive slope and symmetry inside 5% at ff_hot, and the
+function capture and slope at ss_cold, by changing the stop of the positive detector. The cell was
+not changed. No candidate was better at every corner, and the runs showed that neither corner
+failure comes from the cause we set out to fix.
+
+Candidates were copies in ``build/dev/pos4/<name>/``, run through ``build/dev/pos4_<name>.toml``
+on the schematic, one corner at a time with ``--samples 0``. ``dbgsteps`` is ``peak_pos_steps``
+with drive, middle, source, stop_on and diode_middle saved. ``dbgtr4`` is ``transfer_4v_rect333``
+with store, both holds and the inner nodes of the positive detector saved. Its figures equal those
+of ``transfer_4v_rect333`` (checked on candidate a at ss_cold, 6.5113% in both). Figures of the
+committed cell come from the ``pos3`` runs (``build/dev/pos3.toml``) unless a line names
+``pos4_base``.
+
+Candidates
+~~~~~~~~~~
+
+- a: the stop comparator compares the middle node with diode_middle, the middle node of the
+  stacked diode pair, instead of drive. Both inner devices are low-threshold pfets with their gate
+  on drive, so the trip is a ratio of the inner pass current to the diode current and follows the
+  threshold at every corner. The wide side (2 / 0.35 um) moves to the middle node and the narrow
+  side (0.42 / 0.35 um) to diode_middle. The 2 um gate leaves drive.
+- b: a with a 210 kohm gain resistor, to halve the loop's offset at the stop.
+- c: a with a 4 / 0.35 um middle side (ratio 9.5).
+- d: a with an 8 / 0.35 um middle side (ratio 19), run at tt only.
+
+Rect is the 66 ps step at 10 / 30 / 50 / 70 / 90 / 100% of full scale, decay the decaying pulse at
+10%. Transfer is ``pos_slope_error_pct`` of ``transfer_4v_rect333`` (``dbgtr4`` for the
+candidates).
+
+========= ======= ============================================== ========== ========
+candidate corner  rect (%)                                       decay 10%  transfer
+========= ======= ============================================== ========== ========
+committed tt      -1.85 / -0.82 / -0.52 / -0.29 / -0.04 / +0.12  -18.3      +2.74
+committed ss_cold -5.37 / -1.77 / -0.81 / -0.28 / -0.27 / -0.20  -15.9      +6.78
+committed ff_hot  -5.28 / -0.81 / +2.72 / +4.80 / +5.73 / +5.88  -10.2      +8.63
+a         tt      -5.97 / -0.70 / -0.78 / +0.33 / +1.02 / +1.08  -13.2      +4.63
+a         ss_cold -1.88 / -0.63 / -0.28 / -0.06 / +0.04 / +0.10  -13.0      +6.51
+a         ff_hot  -8.12 / -1.59 / +2.11 / +4.06 / +4.91 / +5.04  -15.0      +7.49
+b         ss_cold -2.03 / +1.08 / +3.99 / +2.95 / +1.34 / +0.91  -9.66      +10.4
+c         tt      +1.65 / +0.52 / +0.28 / 0.00 / +0.42 / +0.52   -6.39
+c         ss_cold -3.40 / -1.13 / -0.56 / -0.26 / -0.10 / -0.02  -13.8      +6.45
+c         ff_hot  -7.93 / -1.02 / +2.36 / +4.18 / +4.94 / +5.05  -13.7      +7.44
+d         tt      +0.58 / +0.06 / +0.07 / +0.11 / +0.22 / +0.28  -9.89
+========= ======= ============================================== ========== ========
+
+The committed ff_hot row is ``pos4_base`` ``dbgsteps``. The function bench of candidate a at
+ss_cold read 116.4 mV on the positive 4 V event (committed cell 116.6 mV), 3 captures. The
+whole-circuit symmetry at ff_hot was 5.51% for a and 5.58% for c (``dbgtr4``), against 6.62% for
+the committed cell.
+
+Moving the comparator gate off drive helped every margin. Slow, fast, worst and slew margins
+(degrees) on ``stability_pos``:
+
+========= ========================== ========================== ==========================
+candidate tt                         ss_cold                    ff_hot
+========= ========================== ========================== ==========================
+committed 80.3 / 54.7 / 51.5 / 58.2  78.2 / 63.0 / 54.3 / 59.6  78.7 / 49.7 / 48.8 / 54.8
+a         77.8 / 56.0 / 52.9 / 60.2  77.0 / 64.1 / 55.7 / 61.0  82.9 / 51.0 / 50.3 / 56.9
+c                                                               81.6 / 51.2 / 50.4 / 57.1
+========= ========================== ========================== ==========================
+
+Causes found
+~~~~~~~~~~~~
+
+- At ss_cold the whole-circuit error comes from the first positive event, not from creep. The
+  whole-circuit benches start from power-up, and the first arm releases the holds while store is
+  still settling down from about 1.05 V (``dbgtr4``, a, ss_cold: store 1.016 V when reset_hold
+  falls at 1.2 us, 1.003 V at the first event). The positive hold acquires the higher level and
+  cannot follow store down, so it sits 1.7 mV above store at the 10% event. The event then ends
+  at the loop's own offset, 9 mV under store, and the 10% point reads 11 mV short (-43%). Every
+  later baseline is acquired at the same offset and cancels. The function bench meets the same
+  first arm with its positive 4 V event, which reads 8.6 mV short. The committed cell shows the
+  same first event (``pos4_base`` ``dbgtr4``, ss_cold: 10% held step -43.5% of its store step,
+  30 to 100% within -1.9 to +0.6%). Store steps there are also 1.9% over the divider's nominal
+  ratio, so the whole-circuit slope at ss_cold would stay near +2% with a perfect first event.
+  The comparator fix removed the
+  detector's creep at ss_cold (rect 10% -5.4% to -1.9%, candidate a) and moved the whole-circuit
+  slope only from 6.78% to 6.51%. Halving the offset (b) made it worse, 10.4%, because the hold
+  then stood 14 mV above store at the first event.
+- At ff_hot large steps read long because an event overshoots at the end of its slew, not because
+  the baseline ends early. In ``dbgsteps`` (``pos4_base``, ff_hot) the baseline after the kick sits
+  6.1 mV above store, and the 100% step overshoots to 21 mV above store within 3 ns of the edge,
+  before the stop comparator trips. The overshoot grows with the step until the loop slews at
+  full current, which is where the slew margin is 55 degrees. The whole circuit shows the same
+  figures (``dbgtr4``, a, ff_hot: +6.3% held over store at 100%). A smaller drive-gated shunt
+  lets the baseline overshoot more and so cancels part of the event overshoot, which is why the
+  shunt size moved the large-step figures in the earlier candidates.
+- At ff_hot the stopped state does not stop the hold. With stop_on high the middle node stays at
+  1.4 to 1.6 V, since the outer device passes more than both sinks with drive 0.25 V under the
+  source, and the hold creeps 2.9 mV over the 3.5 us after the kick. Candidates a and c read
+  -8% at 10% there against -5.3% for the committed cell.
+
+What stays open
+~~~~~~~~~~~~~~~
+
+- The ss_cold function capture and the positive slope of the whole circuit at ss_cold depend on
+  how far store has settled when the first arm ends. Candidate a at tt shows the same pattern
+  (``dbgtr4``, tt: store falls 3 mV after the first arm, 10% reads -14.5%), which the committed
+  cell was not run for. The fix belongs to the first arm
+  (store settled before reset_hold falls) or to the divider's settling after power-up, not to the
+  detector's stop.
+- The ff_hot slope and symmetry need a larger phase margin where a full-scale step ends its slew
+  (70 degrees wanted, 57 with candidate c).
+- Candidate c is the best stop found at tt (rect 0.00 to +1.65%, decay 10% -6.4%) and better than
+  the committed cell at ss_cold, but it is worse than the committed cell at 10% at ff_hot, and the rows that guard
+  a replacement (droop, burst, baselines, far plates, arm disturbance, supply) were not run on it.
+
+First arm after the operating point
+-----------------------------------
+
+The whole-circuit benches start from the operating point, where store and the far plates of the
+16 V array float (store 1.046 V at 10 ns at ss_cold). During the first arm the reset gate pulls
+store to vrest while the far plates charge through the T-switch's small devices, and at ss_cold
+they reach only 0.76 V of the 1.0 V rest level by the end of the arm. Their current through the
+16 V array holds store 3.5 mV above vrest when reset_store falls, and store keeps falling after
+the positive hold has acquired it. The first positive event of each bench then reads short
+(function bench at ss_cold: +116.6 mV against +125 mV). A scratch divider with low-threshold
+devices for both small T-switch devices gave the same capture (116.3 mV), so the far-plate path is
+not the only cause. This is open (``signoff/pending``, function_corners).

@@ -25,41 +25,54 @@ reading just after arm, so the detector and buffer offsets cancel.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/kawmon.toml` on the schematic
-(no block is drawn yet), at commit c71130d, with the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+(no block is drawn yet), at commit 5217f28, with the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). The droop rows run at 85 C
-at every corner. "Worst" is the corner or mismatch sample furthest from the limit.
+at every corner, and the mismatch rows take 10 fixed-seed samples at tt. "Worst" is the corner or
+mismatch sample furthest from the limit.
 
 | figure | limit | tt | worst | state |
 |---|---|---|---|---|
-| +-50% readings within 5%, both ranges | 4 of 4 | 4 (+126.5, -126.4, +127.1, -125.8 mV against +-125 mV) | 2 at ff_hot | met at tt, open at the corners |
-| slope, 100 ns pulses, 333 ps rise, 4 V (pos, neg) | +-5% | +9.2%, +8.1% | +17.4% at ff_hot | open |
-| slope, 100 ns pulses, 333 ps rise, 16 V (pos, neg) | +-5% | +8.3%, +7.8% | +18.0% at ff_hot | open |
-| slope, decaying pulses, 4 V (pos, neg) | +-5% | +3.3%, +4.3% | +15.1% at ff_hot | open |
-| slope, decaying pulses, 16 V (pos, neg) | +-5% | +2.6%, +3.9% | +15.7% at ff_hot | open |
-| symmetry at 90%, 4 V, 333 ps | +-5% | -0.04% | +6.1% at ff_hot | open |
-| reading within 98%, 100 ns pulses | 300 ns | 106 ns | 170 ns at ss_cold | met |
-| reading within 98%, decaying pulses | 300 ns | 109 ns | 770 ns at ss_cold | open |
-| shift after a supply burst | +-4 mV | 0.04 mV | 0.18 mV at ff_hot | met |
-| droop over 100 us at 85 C | +-10 mV | -0.71 mV (neg) | -0.73 mV at ff_hot | met |
-| droop over 1 ms at 85 C (stretch) | +-10 mV | -7.06 mV (neg) | -7.29 mV at ff_hot | met |
-| supply current while armed | 130 uA | 103.3 uA | | met |
+| +-50% readings within 5%, both ranges | 4 of 4 | 4 (+122.4, -125.5, +125.1, -124.8 mV against +-125 mV) | 3 at ss_cold | met at tt, open at ss_cold |
+| slope, 100 ns pulses, 333 ps rise, 4 V (pos, neg) | +-5% | +2.74%, +0.46% | +8.63% (pos) at ff_hot | neg met, pos open |
+| slope, 100 ns pulses, 333 ps rise, 16 V (pos, neg) | +-5% | +1.17%, +0.14% | +8.70% (pos) at ff_hot | neg met, pos open |
+| slope, decaying pulses, 4 V (pos, neg) | +-5% | +2.73%, -0.55% | +6.18% (pos) at ss_cold | neg met, pos open |
+| slope, decaying pulses, 16 V (pos, neg) | +-5% | +1.61%, -1.22% | +5.90% (pos) at ff_hot | neg met, pos open |
+| slope under mismatch, 333 ps (4 V pos, neg; 16 V pos, neg) | +-5% | | +4.86%, +1.82%, +3.24%, +1.53% | met |
+| symmetry under mismatch, 333 ps, 4 V and 16 V | +-5% | | +2.69%, +3.04% | met |
+| symmetry at 90%, 333 ps, 4 V and 16 V | +-5% | +0.93%, +1.14% | +7.12% (16 V) at ff_hot | open at ff_hot |
+| symmetry at 90%, decaying pulses, 4 V and 16 V | +-5% | -0.17%, +0.72% | +5.41% (16 V) at ff_hot | 4 V met, 16 V open |
+| reading within 98%, 100 ns pulses | 300 ns | 79 ns | 126 ns at ss_cold | met |
+| reading within 98%, decaying pulses | 300 ns | 78 ns | 85 ns at ss_cold | met |
+| shift after a supply burst | +-4 mV | 0.009 mV | 0.14 mV at ff_hot | met |
+| droop over 100 us at 85 C | +-10 mV | -0.50 mV (neg) | -0.54 mV at ss_cold | met |
+| droop over 1 ms at 85 C (stretch) | +-10 mV | -4.99 mV (neg) | -5.22 mV at ss_cold | met |
+| supply current while armed | 130 uA | 108.3 uA | | met |
 | buffer phase margin, gain margin | 45 deg, 10 dB | 75.0 deg, 39.8 dB | 69.5 deg at ff_hot, 38.1 dB at ss_cold | met |
-| detector loop phase margin, 0.1 and 125 V/us | 45 deg | pos 74.4 / 52.9, neg 77.3 / 48.7 deg | 48.7 deg (neg, fast, tt) | met |
+| detector loop phase margin, 0.1 and 125 V/us, broken loop | 45 deg | pos 80.3 / 54.7, neg 50.5 / 72.0 deg | 49.7 deg (pos, fast, ff_hot) | met |
+| detector loop, worst margin over the pass current | 45 deg | pos 51.5, neg 50.5 deg | 48.8 deg (pos) at ff_hot | met |
+| detector loop where a full-scale step ends its slew | 70 deg | pos 58.2, neg 76.7 deg | 54.8 deg (pos) at ff_hot | pos open |
+| held step over store step, detector alone, every point | +-1% | pos -18.3%, neg -1.91% | -18.3% (pos, decaying 10%) at tt | open |
 | bias current after 1 us and 1 ms ramps | 0.95 to 1.05 | 1.00, 1.00 | 1.00 | met |
 | sequencer checks, failures, unknowns after reset | >= 100, 0, 0 | 16468, 0, 0 | | met |
-| baseline after arm against vrest | +-40 mV | -9.7 mV | -30.6 mV at ss_cold | met |
+| baseline after arm against vrest | +-40 mV | 10.9 mV | -34.6 mV at ff_hot | met |
 | model slope against the transistors | +-2% | | | the model is not built |
 
-The slope error comes from the peak detectors. Between 30% and 100% of full scale every reading
-at tt lies within 5% of nominal. At 10% the detectors stop 22 to 29% short, because the loops
-have little gain where the pass device turns off, and those points tilt the fitted slope. At
-ff_hot the positive detector also overshoots large steps by 7 to 10%. `signoff/pending` lists
-every open row with its figure.
+Both detectors drive their pass pairs in current mode: the drive node carries a diode that the
+pass pair mirrors and a defined resistor, so a small step turns the pass device on within
+tens of nanoseconds, and each acquisition ends at a defined pass current. The negative detector
+meets every whole-circuit slope and symmetry row at every corner. The positive detector
+overshoots large steps where the slew ends at ff_hot (54.8 degrees of margin there against the
+70 it needs), so its slope is +8.6 to +8.7% at ff_hot. At ss_cold store is still settling when
+the first arm of a bench releases the holds, and the positive hold cannot follow it down, so the
+first positive event reads short and the 4 V slope is +6.8%.
+`signoff/pending` lists every open row with its figure and reason.
 
 ![Transfer at tt](doc/transfer_tt.png)
 
 The plot is made by `make plots` (`scripts/plot_transfer.py`) from the raw files of that run
-(schematic, tt, 333 ps pulses). `make bench-cpu` re-runs each tt deck of the last run for
+(schematic, tt, 333 ps pulses). The +10% point of the 4 V range is the bench's first event. It
+follows the first arm after the operating point, in which store is still settling when the holds
+are released, so the positive hold starts about 3 mV high. `make bench-cpu` re-runs each tt deck of the last run for
 `doc/bench_cpu.rst`.
 
 ## Running it
