@@ -33,7 +33,8 @@ Rsrc src pad {source_resistance}
 * TIME GRID
 * ngspice stops at every corner of a source, so these pulse trains force steps of grid/2 over the
 * first 4 ns of each event and of 4*grid up to 30 ns, where the detector acquires. Elsewhere the
-* step limit of the tran line applies.
+* deck's max_step applies.
+.csparam max_step={max_step}
 Xgrid1 grid_top g1 step_grid t0=3.9u grid={grid}
 Xgrid2 g1 g2 step_grid t0=9.4u grid={grid}
 Xgrid3 g2 g3 step_grid t0=14.9u grid={grid}
@@ -59,12 +60,12 @@ Cadc out 0 2p
 .control
 set num_threads=1
 save v(src) v(store) v(hold) v(vdd)
-tran 1n 32.6u 0 2n
+tran 1n 32.6u 0 $&max_step
 write steps_rect.raw
 alterparam rise=2n
 alterparam decaying=1
 alterparam source_resistance=1500
 reset
-tran 1n 32.6u 0 2n
+tran 1n 32.6u 0 $&max_step
 write steps_decay.raw
 .endc
