@@ -202,7 +202,7 @@ Halving the step limit (grid of 25 ps instead of 50 ps in the first 4 ns of each
 instead of 2 ns elsewhere) moved no figure by more than 0.1 points on the second cut
 (``peak_pos_steps`` at tt, schematic: slope error +12.488% against +12.479%, 10% step -76.80%
 against -76.72%, first-version bench). On the third cut at tt, 1 ns and 25 ps against 2 ns and
-50 ps moved no figure by more than 0.04 points on either step bench. A 4 ns limit moved the
+50 ps moved no figure by more than 0.05 points on either step bench. A 4 ns limit moved the
 negative detector's 10% points by about 30 points, so ``peak_neg_steps`` keeps 2 ns, while
 ``peak_pos_steps`` at 4 ns agrees with 2 ns within 0.01 points at tt, ss_cold and ff_hot and now
 uses it to stay under its 60 s of CPU.
