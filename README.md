@@ -140,9 +140,9 @@ ngspice through d_cosim.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level |
 | rtl/ | the arm sequencer and its vector-port view for d_cosim |
-| benches/ | ngspice decks, one a bench, and the shared whole-circuit harness |
-| kawmon/ | the measurement package (raw files, slope fit, droop, burst) |
+| benches/ | ngspice decks, one a bench, with the shared whole-circuit, detector-step and loop-stability parts |
+| kawmon/ | the measurement package (raw files, slope fit, droop, burst, detector steps) |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
 | signoff/ | the locked limits (a copy), the configuration and the pending list |
-| scripts/ | the gm/ID and delay table sweep (`make tables`, into build/tables/) |
+| scripts/ | the gm/ID and delay table sweep (`make tables`), the broken-loop detector copies (`make loopbreak`, into build/loopbreak/), the transfer plot and the CPU table |
 | doc/ | design review, design notes, bench CPU times |
