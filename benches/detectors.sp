@@ -1,6 +1,6 @@
 kawmon peak detector block bench
 .param hold_cap=0.3p  $ hold with its wiring and buffer gate, for the leak currents
-.param pass_w=8 pass_l=0.35  $ one positive pass device, for its threshold copy
+.param pass_w=8 pass_l=0.35  $ threshold copy at the pass length, taken at 100 nA per square
 .csparam hold_cap={hold_cap}
 .csparam vdd_level={vdd}
 

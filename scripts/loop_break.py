@@ -6,8 +6,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["cells/kawmon_peak_pos.sp", "cells/kawmon_peak_neg.sp"]
-OUTPUT_DIR = "build/loopbreak"
 SUFFIX = "_loopbreak"
 BREAK_NET = "feedback"
 
@@ -26,10 +24,12 @@ def logical_lines(text):
     return groups
 
 
+def join_statement(group):
+    return " ".join([group[0]] + [line[1:] for line in group[1:]])
+
+
 def split_statement(group):
-    joined = " ".join([group[0]] + [line[1:] for line in group[1:]])
-    body = joined.split("$", 1)[0]
-    return body.split()
+    return join_statement(group).split("$", 1)[0].split()
 
 
 def break_loop(text, source_name):
@@ -66,7 +66,7 @@ def break_loop(text, source_name):
             if len(tokens) < 6 or tokens[2].lower() != "hold":
                 raise ValueError(f"{source_name}: {tokens[0]} does not have its gate on hold")
             comment = ""
-            joined = " ".join([group[0]] + [line[1:] for line in group[1:]])
+            joined = join_statement(group)
             if "$" in joined:
                 comment = "  $" + joined.split("$", 1)[1]
             tokens[2] = BREAK_NET
@@ -91,25 +91,17 @@ def copy_text(cell):
     return "\n".join(header + lines) + "\n"
 
 
-def default_output(cell):
-    return ROOT / OUTPUT_DIR / f"{Path(cell).stem}{SUFFIX}.sp"
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cell", nargs="?", help="detector cell file; default: both detectors")
-    parser.add_argument("output", nargs="?", help=f"copy to write; default: {OUTPUT_DIR}/CELL{SUFFIX}.sp")
+    parser.add_argument("cell", help="detector cell file")
+    parser.add_argument("output", help=f"copy to write, named CELL{SUFFIX}.sp by make")
     arguments = parser.parse_args()
-    if arguments.cell:
-        jobs = [(Path(arguments.cell), Path(arguments.output) if arguments.output else default_output(arguments.cell))]
-    else:
-        jobs = [(ROOT / cell, default_output(cell)) for cell in CELLS]
+    output = Path(arguments.output)
     try:
-        for cell, output in jobs:
-            text = copy_text(cell)
-            output.parent.mkdir(parents=True, exist_ok=True)
-            output.write_text(text)
-            print(output)
+        text = copy_text(arguments.cell)
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(text)
+        print(output)
     except (OSError, ValueError) as error:
         print(f"loop_break: {error}", file=sys.stderr)
         return 1
