@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv rtl rtl-bench loopbreak tables function test signoff check plots bench-cpu clean
+.PHONY: all venv rtl rtl-bench loopbreak tables function crossings test signoff check plots bench-cpu clean
 
 all: venv rtl loopbreak
 
@@ -50,6 +50,11 @@ tables:
 # MAIN JOB
 function: all
 	signoff sim signoff/kawmon.toml function --corner tt
+
+# CORNER CROSSINGS
+# Kept out of signoff/, because CI runs every configuration there.
+crossings: all
+	$(PYTHON_BASE) scripts/crossings.py
 
 # TESTS
 test: venv

@@ -13,6 +13,7 @@ Vdd vdd 0 {vdd}
 .include cells/kawmon.sp
 .include benches/kawmon_harness.inc
 .include benches/pad_event.inc
+.include benches/event_grid.inc
 
 * HOST
 * Start edges at about 0.75, 6.75 and 12.75 us: step 2 of arm 2 runs 7.25 to 9.25 us and
@@ -31,14 +32,36 @@ Xevent4 e3 e4 pad_event t0=15.6u amplitude=0.4 rise=333p
 Xevent5 e4 0 pad_event t0=16.8u amplitude=3.6 rise=333p
 Rsrc src pad 50
 
+* TIME GRID
+Xgrid1 grid_top g1 step_grid t0=4.8u grid=50p
+Xgrid2 g1 g2 step_grid t0=8u grid=50p
+Xgrid3 g2 g3 step_grid t0=10.8u grid=50p
+Xgrid4 g3 g4 step_grid t0=15.6u grid=50p
+Xgrid5 g4 0 step_grid t0=16.8u grid=50p
+Rgrid grid_top 0 1k
+
 .control
 set num_threads=1
 tran 1n 17.8u 0 20n
+* READINGS
+* A meas whose window lies past the end returns 0, and a failed one keeps the vector it had.
+* Every reading therefore starts at 0, and the check below stops the run with exit code 1.
+foreach reading base1 base2 final2 base3 final3
+  let $reading = 0
+end
 meas tran base1 avg v(out) from=4.6u to=4.78u
 meas tran base2 avg v(out) from=10.6u to=10.78u
 meas tran final2 avg v(out) from=11.7u to=11.8u
 meas tran base3 avg v(out) from=16.6u to=16.78u
 meas tran final3 avg v(out) from=17.7u to=17.8u
+
+* READING CHECK
+compose readings values $&base1 $&base2 $&final2 $&base3 $&final3
+if vecmin(readings) < 0.5 | vecmax(readings) > 1.5 | vecmax(time) < 17.79u
+  echo "error: a reading is missing or outside 0.5 to 1.5 V"
+  quit 1
+end
+
 let step2_baseline_shift_mv = 1e3 * abs(base2 - base1)
 let step2_reading_error_pct = 100 * ((final2 - base2) / 0.225 - 1)
 let step3_baseline_shift_mv = 1e3 * abs(base3 - base1)

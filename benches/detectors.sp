@@ -21,11 +21,13 @@ Vrest_src rest_src 0 1.0
 Rrest rest_src vrest 1k
 
 * ARM SEQUENCE
-* The run starts in step 1 of the arm. reset_hold falls at 500 ns and reset_store at 2.5 us, as
-* the sequencer drives them, with 200 ps edges through 1 kohm.
+* The run starts in step 1 of the arm. preset falls at 400 ns, reset_hold at 500 ns and reset_store
+* at 2.5 us, as the sequencer drives them, with 200 ps edges through 1 kohm.
 Vreset_hold reset_hold_drv 0 pwl(0 {vdd} 500n {vdd} 500.2n 0)
 Vreset_store reset_store_drv 0 pwl(0 {vdd} 2.5u {vdd} 2.5002u 0)
+Vpreset preset_drv 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)
 Rreset_hold reset_hold_drv reset_hold 1k
+Rpreset preset_drv preset 1k
 Rreset_store reset_store_drv reset_store 1k
 Vrange range_drv 0 0
 Rrange range_drv range 1k
@@ -39,7 +41,7 @@ Vpad pad_src 0 pwl(0 0 4u 0 4.000066u 4 4.1u 4 4.100066u 0 5u 0 5.000066u -4 5.1
 Rpad pad_src pad 50
 
 * FRONT END, DETECTORS AND BUFFER
-Xdivider pad store vrest reset_store range vdd 0 kawmon_divider
+Xdivider pad store vrest reset_store preset range vdd 0 kawmon_divider
 Xbias nbias vdd 0 kawmon_bias
 Xpos store hold_pos reset_hold vrest nbias vdd_pos 0 kawmon_peak_pos
 Xneg store hold_neg reset_hold vrest nbias vdd_neg 0 kawmon_peak_neg
@@ -61,7 +63,7 @@ Vprobe_rest_src probe_rest_src 0 1.0
 Rprobe_rest probe_rest_src probe_rest 1k
 Vprobe_pad probe_pad_src 0 pwl(0 0 4u 0 4.000066u 4)
 Rprobe_pad probe_pad_src probe_pad 50
-Xprobe_divider probe_pad probe_store probe_rest reset_store range vdd 0 kawmon_divider
+Xprobe_divider probe_pad probe_store probe_rest reset_store preset range vdd 0 kawmon_divider
 Xprobe probe_store probe_hold reset_hold probe_rest nbias vdd_probe 0 kawmon_peak_pos
 Vprobe_hold probe_hold 0 1.1
 Xthreshold threshold threshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w={pass_w} l={pass_l}

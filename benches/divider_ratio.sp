@@ -15,14 +15,15 @@ Rsrc4 src pad4 50
 Rsrc16 src pad16 50
 
 * CONTROL LEVELS
+Vpreset preset 0 PWL(0 {vdd} 0.4u {vdd} 0.401u 0)
 Vreset reset 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
 Vrange4 range4 0 0
 Vrange16 range16 0 {vdd}
 
 * DIVIDERS
 * Each store carries the two detector inputs (about 30 fF) and its wiring (20 fF).
-Xdiv4 pad4 store4 vrest reset range4 vdd 0 kawmon_divider
-Xdiv16 pad16 store16 vrest reset range16 vdd 0 kawmon_divider
+Xdiv4 pad4 store4 vrest reset preset range4 vdd 0 kawmon_divider
+Xdiv16 pad16 store16 vrest reset preset range16 vdd 0 kawmon_divider
 Cload4 store4 0 50f
 Cload16 store16 0 50f
 

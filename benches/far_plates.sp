@@ -12,6 +12,7 @@ Vdd vdd 0 {vdd}
 .include cells/kawmon.sp
 .include benches/kawmon_harness.inc
 .include benches/pad_event.inc
+.include benches/event_grid.inc
 
 * HOST
 Vclk clk_host 0 PULSE(0 {vdd} 50n 200p 200p 49.8n 100n)
@@ -26,9 +27,21 @@ Xevent2 e1 e2 pad_event t0=7u amplitude=0.4 rise=333p
 Xevent3 e2 0 pad_event t0=12.8u amplitude=-16 rise=333p
 Rsrc src pad 50
 
+* TIME GRID
+Xgrid1 grid_top g1 step_grid t0=4.8u grid=50p
+Xgrid2 g1 g2 step_grid t0=7u grid=50p
+Xgrid3 g2 0 step_grid t0=12.8u grid=50p
+Rgrid grid_top 0 1k
+
 .control
 set num_threads=1
 tran 1n 14u 0 20n
+* READINGS
+* A meas whose window lies past the end returns 0, and a failed one keeps the vector it had.
+* Every reading therefore starts at 0, and the check below stops the run with exit code 1.
+foreach reading store_before store_after pos_base pos_final store_before16 store_after16 false_base false_final
+  let $reading = 0
+end
 meas tran store_before avg v(xkawmon.store) from=4.6u to=4.78u
 meas tran store_after avg v(xkawmon.store) from=6.8u to=6.98u
 meas tran pos_base avg v(out) from=6.8u to=6.98u
@@ -37,6 +50,14 @@ meas tran store_before16 avg v(xkawmon.store) from=12.6u to=12.78u
 meas tran store_after16 avg v(xkawmon.store) from=13.9u to=14u
 meas tran false_base avg v(out) from=12.6u to=12.78u
 meas tran false_final avg v(out) from=13.9u to=14u
+
+* READING CHECK
+compose readings values $&store_before $&store_after $&pos_base $&pos_final $&store_before16 $&store_after16 $&false_base $&false_final
+if vecmin(readings) < 0.5 | vecmax(readings) > 1.5 | vecmax(time) < 13.99u
+  echo "error: a reading is missing or outside 0.5 to 1.5 V"
+  quit 1
+end
+
 let store_shift_mv = 1e3 * (store_after - store_before)
 let after_negative_error_pct = 100 * ((pos_final - pos_base) / 0.025 - 1)
 let store_shift_overrange_mv = 1e3 * (store_after16 - store_before16)

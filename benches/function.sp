@@ -12,6 +12,7 @@ Vdd vdd 0 {vdd}
 .include cells/kawmon.sp
 .include benches/kawmon_harness.inc
 .include benches/pad_event.inc
+.include benches/event_grid.inc
 .include benches/function_events.inc
 
 * RESET

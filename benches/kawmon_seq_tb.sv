@@ -10,7 +10,7 @@ module kawmon_seq_tb;
     logic rst_n;  // driven from X to 0 at time 0, so the asynchronous reset sees an edge
     logic arm = 1'b0;
     logic range_in = 1'b0;
-    logic reset_store, reset_hold, range, ready;
+    logic reset_store, reset_hold, preset, range, ready;
 
     kawmon_seq dut (.*);
 
@@ -20,7 +20,7 @@ module kawmon_seq_tb;
     // Counts clock edges since the start edge instead of stepping a state machine.
     logic [2:0] arm_history;  // arm as seen at the last three edges
     int         since_start;  // -1 before the first arm
-    logic       expect_store, expect_hold, expect_range, expect_ready;
+    logic       expect_store, expect_hold, expect_preset, expect_range, expect_ready;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -39,9 +39,10 @@ module kawmon_seq_tb;
     end
 
     always_comb begin
-        expect_hold  = since_start < 5;   // also before the first arm
-        expect_store = since_start < 25;
-        expect_ready = since_start >= 35;
+        expect_preset = since_start < 4;  // also before the first arm
+        expect_hold   = since_start < 5;
+        expect_store  = since_start < 25;
+        expect_ready  = since_start >= 35;
     end
 
     // CHECKS
@@ -63,6 +64,7 @@ module kawmon_seq_tb;
         if (rst_n) begin
             check(reset_store, expect_store, "reset_store");
             check(reset_hold, expect_hold, "reset_hold");
+            check(preset, expect_preset, "preset");
             check(range, expect_range, "range");
             check(ready, expect_ready, "ready");
         end
@@ -71,9 +73,9 @@ module kawmon_seq_tb;
     // RESET TEST
     task automatic check_known(input string phase);
         // reduction XOR is X when any bit is X or Z
-        if ((^{reset_store, reset_hold, range, ready}) === 1'bx) begin
+        if ((^{reset_store, reset_hold, preset, range, ready}) === 1'bx) begin
             reset_unknowns++;
-            $display("unknown output %s at %0t: %b%b%b%b", phase, $time, reset_store, reset_hold, range, ready);
+            $display("unknown output %s at %0t: %b%b%b%b%b", phase, $time, reset_store, reset_hold, preset, range, ready);
         end
     endtask
 

@@ -7,13 +7,16 @@ Vrest_src rest_src 0 1.0
 Rrest rest_src vrest 1k
 
 * ARM SEQUENCE
-* One arm every 5.5 us, as the sequencer drives it: reset_hold for 500 ns, reset_store for 2.5 us,
-* 200 ps edges through 1 kohm. Each event comes 300 ns after ready would rise. The record starts
-* inside the first arm, so the operating point has store and the far plates on vrest. Starting
-* with the resets low left store 21 mV above rest when the first arm released the holds.
+* One arm every 5.5 us, as the sequencer drives it: preset for 400 ns, reset_hold for 500 ns,
+* reset_store for 2.5 us, 200 ps edges through 1 kohm. Each event comes 300 ns after ready would
+* rise. The record starts inside the first arm, so the operating point has store and the far
+* plates on vrest. Starting with the resets low left store 21 mV above rest when the first arm
+* released the holds.
 Vreset_hold reset_hold_drv 0 PULSE({vdd} 0 600n 200p 200p {5u-200p} 5.5u 6)
 Vreset_store reset_store_drv 0 PULSE({vdd} 0 2.6u 200p 200p {3u-200p} 5.5u 6)
+Vpreset preset_drv 0 PULSE({vdd} 0 500n 200p 200p {5.1u-200p} 5.5u 6)
 Rreset_hold reset_hold_drv reset_hold 1k
+Rpreset preset_drv preset 1k
 Rreset_store reset_store_drv reset_store 1k
 Vrange range_drv 0 0
 Rrange range_drv range 1k
@@ -31,9 +34,8 @@ Xevent6 e5 0 pad_event t0=31.4u amplitude={polarity*4.0} rise={rise} decaying={d
 Rsrc src pad {source_resistance}
 
 * TIME GRID
-* ngspice stops at every corner of a source, so these pulse trains force steps of grid/2 over the
-* first 4 ns of each event and of 4*grid up to 30 ns, where the detector acquires. Elsewhere the
-* deck's max_step applies.
+* Steps of grid/2 over the first 4 ns of each event and of 4*grid up to 30 ns, where the detector
+* acquires. Elsewhere the deck's max_step applies.
 .csparam max_step={max_step}
 Xgrid1 grid_top g1 step_grid t0=3.9u grid={grid}
 Xgrid2 g1 g2 step_grid t0=9.4u grid={grid}
@@ -43,13 +45,8 @@ Xgrid5 g4 g5 step_grid t0=25.9u grid={grid}
 Xgrid6 g5 0 step_grid t0=31.4u grid={grid}
 Rgrid grid_top 0 1k
 
-.subckt step_grid top bottom t0=0 grid=50p
-Vfine top mid PULSE(0 1m {t0} 1f 1f {grid/2} {grid} {4n/grid})
-Vcoarse mid bottom PULSE(0 1m {t0+4n} 1f 1f {2*grid} {4*grid} {26n/(4*grid)})
-.ends step_grid
-
 * FRONT END AND LOADS
-Xdivider pad store vrest reset_store range vdd 0 kawmon_divider
+Xdivider pad store vrest reset_store preset range vdd 0 kawmon_divider
 Xbias nbias vdd 0 kawmon_bias
 Cw_store store 0 20f  $ wiring to both detector inputs
 Cw_hold hold 0 8f  $ detector to buffer input

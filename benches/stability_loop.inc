@@ -10,12 +10,14 @@ Vrest_src rest_src 0 1.0
 Rrest rest_src vrest 1k
 
 * ARM SEQUENCE
-* The transient starts in step 1 of the arm (both resets asserted), releases reset_hold at 500 ns
-* and reset_store at 2.5 us, as the sequencer does, with 200 ps edges through 1 kohm. The DC
+* The transient starts in step 1 of the arm (both resets asserted), releases preset at 400 ns,
+* reset_hold at 500 ns and reset_store at 2.5 us, as the sequencer does, with 200 ps edges through 1 kohm. The DC
 * values give step 2 (reset_store asserted, reset_hold released), which every AC run uses.
 Vreset_hold reset_hold_drv 0 dc 0 pwl(0 {vdd} 500n {vdd} 500.2n 0)
 Vreset_store reset_store_drv 0 dc {vdd} pwl(0 {vdd} 2.5u {vdd} 2.5002u 0)
+Vpreset preset_drv 0 dc 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)
 Rreset_hold reset_hold_drv reset_hold 1k
+Rpreset preset_drv preset 1k
 Rreset_store reset_store_drv reset_store 1k
 Vrange range_drv 0 0
 Rrange range_drv range 1k
@@ -38,7 +40,7 @@ Rgrid grid 0 1k
 * gives store no other DC path. That is the level at which each arm ends with the detector
 * acquiring, and the pass current is then set by itrack alone. Store moved 0.125 V into the
 * detector's half of the range gave as much or more margin at every corner on the second cut.
-Xdivider pad store vrest reset_store range vdd 0 kawmon_divider
+Xdivider pad store vrest reset_store preset range vdd 0 kawmon_divider
 Xbias nbias vdd 0 kawmon_bias
 Cw_store store 0 20f  $ wiring to both detector inputs
 Cw_hold hold 0 8f  $ detector to buffer input

@@ -1,5 +1,5 @@
 * kawmon transfer, 16 V range, 100 ns pulses through 50 ohm, 66 ps rise
-.param full_scale=16 rise=66p decaying=0 source_resistance=50 range_level=1
+.param full_scale=16 rise=66p decaying=0 source_resistance=50 range_level=1 grid=50p
 
 Vdd vdd 0 {vdd}
 
@@ -11,6 +11,7 @@ Vdd vdd 0 {vdd}
 .include cells/kawmon.sp
 .include benches/kawmon_harness.inc
 .include benches/pad_event.inc
+.include benches/event_grid.inc
 .include benches/transfer_events.inc
 
 .control

@@ -23,3 +23,18 @@ Xevent10 e09 e10 pad_event t0=58.8u amplitude={-0.9*full_scale} rise={rise} deca
 Xevent11 e10 e11 pad_event t0=64.8u amplitude={1.0*full_scale} rise={rise} decaying={decaying}
 Xevent12 e11 0 pad_event t0=70.8u amplitude={-1.0*full_scale} rise={rise} decaying={decaying}
 Rsrc src pad {source_resistance}
+
+* TIME GRID
+Xgrid01 grid_top g01 step_grid t0=4.8u grid={grid}
+Xgrid02 g01 g02 step_grid t0=10.8u grid={grid}
+Xgrid03 g02 g03 step_grid t0=16.8u grid={grid}
+Xgrid04 g03 g04 step_grid t0=22.8u grid={grid}
+Xgrid05 g04 g05 step_grid t0=28.8u grid={grid}
+Xgrid06 g05 g06 step_grid t0=34.8u grid={grid}
+Xgrid07 g06 g07 step_grid t0=40.8u grid={grid}
+Xgrid08 g07 g08 step_grid t0=46.8u grid={grid}
+Xgrid09 g08 g09 step_grid t0=52.8u grid={grid}
+Xgrid10 g09 g10 step_grid t0=58.8u grid={grid}
+Xgrid11 g10 g11 step_grid t0=64.8u grid={grid}
+Xgrid12 g11 0 step_grid t0=70.8u grid={grid}
+Rgrid grid_top 0 1k

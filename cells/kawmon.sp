@@ -1,7 +1,7 @@
-.subckt kawmon pad vrest out select reset_store reset_hold range vdd vss
+.subckt kawmon pad vrest out select reset_store reset_hold preset range vdd vss
 
 * BLOCKS
-Xdivider pad store vrest reset_store range vdd vss kawmon_divider
+Xdivider pad store vrest reset_store preset range vdd vss kawmon_divider
 Xpos store hold_pos reset_hold vrest nbias vdd vss kawmon_peak_pos
 Xneg store hold_neg reset_hold vrest nbias vdd vss kawmon_peak_neg
 Xbuffer hold_pos hold_neg select vrest out nbias vdd vss kawmon_buffer
@@ -19,6 +19,7 @@ Cw_out out vss 10f
 Cw_select select vss 3f
 Cw_reset_store reset_store vss 5f
 Cw_reset_hold reset_hold vss 8f
+Cw_preset preset vss 3f
 Cw_range range vss 3f
 
 .ends kawmon

@@ -1,4 +1,4 @@
-.subckt kawmon_divider pad store vrest reset range vdd vss
+.subckt kawmon_divider pad store vrest reset preset range vdd vss
 
 * SENSE STACK
 * Four series elements of four 11 um cells, so no cell sees more than a quarter of a 16 V event.
@@ -40,7 +40,7 @@ XC4V10 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC4V11 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC4V12 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC4V13 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC4VTRIM store vss sky130_fd_pr__cap_mim_m3_1 W=5.81 L=5.81
+XC4VTRIM store vss sky130_fd_pr__cap_mim_m3_1 W=5.52 L=5.52
 
 * 16 V ARRAY
 * 46 unit cells plus a trim cell take store to 64:1 when the far plates are grounded.
@@ -95,19 +95,26 @@ CPfar far vss 175f  $ 47 bottom plates and routing, estimate until extracted
 
 * RANGE T-SWITCH
 * In the 4 V range the middle node stays on vrest, so the off devices next to the far plates
-* never conduct in reverse while the plates swing with store.
-* The wide device switches only with range, at arm. Only the small one opens at the end of reset,
-* because the channel charge of a wide one would land on the floating far plates and pull store
-* about 10 mV down after the detectors had acquired.
-XMRA far range_on mid vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=6 ad=8.7 as=8.7 pd=73.5 ps=73.5  $ about 9 ohm, keeps the far-plate settling near 0.1 ns
-XMRR far reset_on mid vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ presets the far plates to vrest, 0.2 mV injection
+* never conduct in reverse while the plates swing with store. Both paths to vrest are transmission
+* gates, because an nfet alone stops about 0.2 V short of 1.0 V at ss_cold.
+* preset falls one clock before reset_hold, so the far plates float while store is still held.
+* Store then settles through the reset gate on its own 3.9 pF before the detectors acquire it, and
+* how close to vrest the plates got does not matter, because only their swing is used.
+XMRA far range_on mid vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=6 ad=8.7 as=8.7 pd=73.5 ps=73.5  $ about 25 ohm, grounds the plates in the 16 V range
 XMRB mid range_on vss vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=6 ad=8.7 as=8.7 pd=73.5 ps=73.5  $ same as XMRA
-XMRS mid range_off vrest vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ only holds mid on vrest
+XMRR far preset_on mid vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ preset, smallest that brings the plates near vrest in 500 ns
+XMRRP far preset_off mid vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS mid range_off vrest vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds mid on vrest, switches only at arm
+XMRSP mid range_on vrest vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * RESET GATE
 * Low-threshold pair because both regular devices sit below threshold at 1.0 V at ss_cold.
-XMRN store reset_on vrest vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, 0.1 mV injection on 3.75 pF
-XMRP store reset_off vrest vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L of the kit's minimum for pfet_01v8_lvt
+* A range change kicks store by up to 0.3 V at the start of step 1, and store must be back within
+* 0.1 mV when reset_hold falls 500 ns later (about 85 ns on 15 pF at ss_cold).
+* The nfet's channel charge against the pfet's leaves store within 0.5 mV at every corner when
+* reset_store falls.
+XMRN store reset_on vrest vss sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
+XMRP store reset_off vrest vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries the gate at ss_cold
 
 * INPUT INVERTERS
 XMI1N reset_off reset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -118,5 +125,9 @@ XMI3N range_off range vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0
 XMI3P range_off range vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI4N range_on range_off vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the 60 um gates of XMRA and XMRB
 XMI4P range_on range_off vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI5N preset_off preset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMI5P preset_off preset vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI6N preset_on preset_off vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMI6P preset_on preset_off vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends kawmon_divider

@@ -10,6 +10,7 @@ from kawmon.measure import (
     function_figures,
     transfer_figures,
 )
+from kawmon.host import IDLE_VECTORS, idle_figures
 from kawmon.raw import STEP_VECTORS, RawFileError, read_raw
 from kawmon.steps import steps_figures
 
@@ -18,6 +19,7 @@ FIGURES = {
     "function": function_figures,
     "droop": droop_figures,
     "burst": burst_figures,
+    "idle": idle_figures,
 }
 
 
@@ -35,7 +37,7 @@ def bench_figures(kind, paths):
         return steps_figures(*((r.time, r.waves["src"], r.waves["store"], r.waves["hold"]) for r in records))
     if len(paths) != 1:
         raise MeasureError(f"{kind} takes one record")
-    record = read_raw(paths[0])
+    record = read_raw(paths[0], IDLE_VECTORS) if kind == "idle" else read_raw(paths[0])
     return FIGURES[kind](record.time, **record.waves)
 
 

@@ -8,11 +8,13 @@ module kawmon_seq (
     input  logic range_in,
     output logic reset_store,
     output logic reset_hold,
+    output logic preset,
     output logic range,
     output logic ready
 );
 
     localparam logic [4:0] RESET_CYCLES   = 5'd5;
+    localparam logic [4:0] PRESET_CYCLES  = 5'd4;  // the far plates float one cycle before the holds are released
     localparam logic [4:0] ACQUIRE_CYCLES = 5'd20;
     localparam logic [4:0] SETTLE_CYCLES  = 5'd10;
 
@@ -62,6 +64,7 @@ module kawmon_seq (
             range       <= 1'b0;
             reset_store <= 1'b1;
             reset_hold  <= 1'b1;
+            preset      <= 1'b1;
             ready       <= 1'b0;
         end else if (start) begin
             state       <= RESET;
@@ -69,6 +72,7 @@ module kawmon_seq (
             range       <= range_in;
             reset_store <= 1'b1;
             reset_hold  <= 1'b1;
+            preset      <= 1'b1;
             ready       <= 1'b0;
         end else if (step_done) begin
             count <= '0;
@@ -88,6 +92,8 @@ module kawmon_seq (
             endcase
         end else if (state != IDLE && state != ARMED) begin
             count <= count + 5'd1;
+            if (state == RESET && count == PRESET_CYCLES - 5'd1)
+                preset <= 1'b0;
         end
     end
 

@@ -3,7 +3,7 @@
 
 module kawmon_seq_cosim (
     input  logic [3:0] pins_in,   // clk rst_n arm range_in
-    output logic [3:0] pins_out   // reset_store reset_hold range ready
+    output logic [4:0] pins_out   // reset_store reset_hold range ready preset
 );
 
     kawmon_seq sequencer (
@@ -11,10 +11,11 @@ module kawmon_seq_cosim (
         .rst_n      (pins_in[2]),
         .arm        (pins_in[1]),
         .range_in   (pins_in[0]),
-        .reset_store(pins_out[3]),
-        .reset_hold (pins_out[2]),
-        .range      (pins_out[1]),
-        .ready      (pins_out[0])
+        .reset_store(pins_out[4]),
+        .reset_hold (pins_out[3]),
+        .preset     (pins_out[0]),
+        .range      (pins_out[2]),
+        .ready      (pins_out[1])
     );
 
 endmodule

@@ -1,0 +1,354 @@
+Corner crossings
+================
+
+The sign-off corners move every parameter in step. ss_cold has slow devices at 1.62 V and -40 C
+with high resistors and capacitors, and ff_hot has fast devices at 1.98 V and 85 C with low ones.
+A block can pass both and still fail where the parameters pull against each other, so we run the
+shortest benches of each block once at four crossings inside the specification's ranges of supply
+(1.62 to 1.98 V) and temperature (-40 to 85 C). These runs are kept out of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - vdd (V)
+     - temp (C)
+     - res and cap
+   * - ss_cold_hv
+     - ss
+     - 1.98
+     - -40
+     - high
+   * - ff_hot_lv
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - ff_passive_high
+     - ff
+     - 1.8
+     - 27
+     - high
+   * - ss_passive_low
+     - ss
+     - 1.8
+     - 27
+     - low
+
+Each crossing aims at a different weakness:
+
+- Slow and cold devices at the top of the supply range. The kick and switch steps scale with the
+  supply and are at their largest while the loops are at their slowest.
+- Fast and hot devices at the bottom of the supply range. Leakage is at its highest while the
+  supply leaves the least reverse gate drive on the pass devices and switches.
+- The passives against the transistors, at nominal supply and temperature. The bias current of
+  the beta multiplier and the RC products follow res_high_po and cap_mim_m3_1, while gm and
+  thresholds follow the devices. The divider's ratio and the loop crossovers are then pulled
+  apart from where the matched corners put them.
+
+Each block is run on its shortest benches, and the whole circuit on ``function``. A figure is
+judged against the row that holds it in the sign-off limits or the project's rows, with the same
+limits as at the sign-off corners. ``buffer_gbw`` is a tt row, so its figure is printed with no
+verdict. The droop and mismatch rows are not run here.
+
+Running
+-------
+
+``make crossings`` builds what ``make all`` builds and then runs ``scripts/crossings.py``. The
+script runs each bench at each crossing through ``signoff sim`` on the schematic, two runs at a
+time with one core each, and prints the results table in reStructuredText on stdout. Each run
+lands in ``build/crossings/BENCH.CROSSING/``, with signoff's printout beside it in
+``BENCH.CROSSING.log``. ``--bench NAME`` limits the run to the named benches.
+
+The configuration is ``crossings/kawmon_crossings.toml``. It includes ``signoff/kawmon.toml`` and
+adds only the four crossings as corners. It must stay out of ``signoff/``, because CI runs every
+configuration there. If a deck, a cell, the sequencer RTL or a configuration changes during the
+runs, the script says so in the run line of the table, and the table must then be rerun.
+
+Results
+-------
+
+Schematic netlists, commit 5a22fb1 with uncommitted changes in ``benches/``, ``cells/`` and
+``kawmon/`` (the divider with its far-plate preset gates), configuration
+``crossings/kawmon_crossings.toml``. The 40 runs took 835 s of CPU. The run was repeated once,
+because the divider and its benches changed during the first pass. No file that these benches
+use changed during the repeat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench
+     - row
+     - limit
+     - ss_cold_hv
+     - ff_hot_lv
+     - ff_passive_high
+     - ss_passive_low
+   * - kawmon_divider
+     - divider_ratio
+     - ratio_4v
+     - -1.5 to 1.5 %
+     - 1.176
+     - -1.526, miss
+     - 1.282
+     - -1.655, miss
+   * - kawmon_divider
+     - divider_ratio
+     - ratio_16v
+     - -1.5 to 1.5 %
+     - 0.6534
+     - -0.4736
+     - 0.6592
+     - -0.4832
+   * - kawmon_peak_pos, kawmon_peak_neg
+     - detectors
+     - pos_pass_overdrive
+     - at least 0.2 V
+     - 0.6618
+     - 0.7745
+     - 0.7044
+     - 0.7511
+   * - kawmon_peak_pos
+     - stability_pos
+     - pos_loop_phase_margin_slow
+     - at least 45 deg
+     - 76.7
+     - 86.76
+     - 73.17
+     - 76.38
+   * - kawmon_peak_pos
+     - stability_pos
+     - pos_loop_phase_margin_fast
+     - at least 45 deg
+     - 55.93
+     - 56.54
+     - 62.66
+     - 48.69
+   * - kawmon_peak_pos
+     - stability_pos
+     - pos_loop_worst_margin
+     - at least 45 deg
+     - 51.49
+     - -32.69, miss
+     - 55.62
+     - 47.45
+   * - kawmon_peak_pos
+     - stability_pos
+     - pos_loop_slew_margin
+     - at least 70 deg
+     - 60.44, miss
+     - 56.11, miss
+     - 61.23, miss
+     - 54.54, miss
+   * - kawmon_peak_pos
+     - peak_pos_steps
+     - pos_held_step
+     - -1 to 1 %
+     - -16.2, miss
+     - -59.17, miss
+     - -13.73, miss
+     - -20.6, miss
+   * - kawmon_peak_pos
+     - peak_pos_steps
+     - pos_hold_shift
+     - -0.25 to 0.25 mV
+     - 0.0106
+     - -0.7788, miss
+     - 0.0096
+     - 0.0077
+   * - kawmon_peak_neg
+     - stability_neg
+     - neg_loop_phase_margin_slow
+     - at least 45 deg
+     - 52.37
+     - 57.82
+     - 57.25
+     - 44.32, miss
+   * - kawmon_peak_neg
+     - stability_neg
+     - neg_loop_phase_margin_fast
+     - at least 45 deg
+     - 72
+     - 71.59
+     - 75.38
+     - 63.66
+   * - kawmon_peak_neg
+     - stability_neg
+     - neg_loop_worst_margin
+     - at least 45 deg
+     - 52.37
+     - 56.62
+     - 57.25
+     - 44.32, miss
+   * - kawmon_peak_neg
+     - stability_neg
+     - neg_loop_slew_margin
+     - at least 70 deg
+     - 72.75
+     - 79.06
+     - 77.61
+     - 74.2
+   * - kawmon_peak_neg
+     - peak_neg_steps
+     - neg_held_step
+     - -1 to 1 %
+     - -2.524, miss
+     - -9.214, miss
+     - -5.738, miss
+     - 2.994, miss
+   * - kawmon_peak_neg
+     - peak_neg_steps
+     - neg_hold_shift
+     - -0.25 to 0.25 mV
+     - 0.0037
+     - -0.008
+     - -0.0032
+     - 0.0048
+   * - kawmon_buffer
+     - buffer
+     - buffer_gbw
+     - at least 8 MHz (tt only)
+     - 13.37
+     - 15.73
+     - 11.09
+     - 18.86
+   * - kawmon_buffer
+     - buffer
+     - buffer_slew
+     - at least 5 V/us
+     - 6.631
+     - 9.731
+     - 6.161
+     - 11.05
+   * - kawmon_buffer
+     - buffer
+     - buffer_settle
+     - at most 250 ns
+     - 73.38
+     - 61.92
+     - 84.95
+     - 55.13
+   * - kawmon_buffer
+     - stability_buffer
+     - buffer_phase_margin
+     - at least 45 deg
+     - 83.03
+     - 68.69
+     - 78.02
+     - 71.27
+   * - kawmon_buffer
+     - stability_buffer
+     - buffer_gain_margin
+     - at least 10 dB
+     - 41.6
+     - 38.72
+     - 41.35
+     - 37.67
+   * - kawmon_bias
+     - startup
+     - startup_fast
+     - 0.95 to 1.05
+     - 1
+     - 1
+     - 1
+     - 1
+   * - kawmon_bias
+     - startup
+     - startup_slow
+     - 0.95 to 1.05
+     - 1
+     - 1
+     - 1
+     - 1
+   * - kawmon
+     - function
+     - function_corners
+     - exactly 4
+     - 4
+     - 4
+     - 4
+     - 4
+   * - kawmon
+     - function
+     - baseline_function
+     - -40 to 40 mV
+     - 19.1
+     - 48.8, miss
+     - 13.52
+     - 9.709
+
+Misses
+------
+
+Three of the rows missed here also miss at the sign-off corners, where they are pending with the
+same causes:
+
+- ``pos_loop_slew_margin`` reads 54.5 to 61.2 deg against at least 70 deg at every crossing.
+  The full-scale slew ends at 35 to 57 uA (``slew_current_ua``), where the drive pole sets the
+  margin, as at tt, ss_cold and ff_hot.
+- ``pos_held_step`` reads -16.2, -13.7 and -20.6% against -1 to 1% at ss_cold_hv,
+  ff_passive_high and ss_passive_low. Each worst case is the decaying 10% pulse
+  (``error_decay_10_pct``), which is caught once its tracking current has fallen under the
+  0.45 uA stop current. ff_hot_lv reads -59.2% for the reason given below.
+- ``neg_held_step`` reads -2.5, -9.2 and -5.7% against -1 to 1% at ss_cold_hv, ff_hot_lv and
+  ff_passive_high, each from a decaying pulse that loses to the loop lag. At ss_passive_low the
+  worst case is the 10% rectangular step, which reads +3.0% long next to the low loop margin
+  described below.
+
+The others are new at the crossings.
+
+Positive detector at ff_hot_lv
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``baseline_function`` reads 48.8 mV against -40 to 40 mV, ``pos_hold_shift`` -0.78 mV against
+-0.25 to 0.25 mV, ``pos_held_step`` -59.2% against -1 to 1% and ``pos_loop_worst_margin``
+-32.7 deg against at least 45 deg. Each comes from the positive detector at fast, hot devices on
+the low supply.
+
+- After the arm's kick, the acquisition of rest overshoots. In ``peak_pos_steps`` the hold sits
+  48.6 mV above store before the first event, against 13.4 mV at ff_passive_high (1.8 V, 27 C)
+  and 6.2 mV at ff_hot (1.98 V, 85 C, the same bench run in the same configuration). The
+  overshoot grows as the supply falls. ``detectors`` shows the same +48.4 mV
+  (``pos_baseline_mv``), and ``function`` shows it as its baseline error. The 10% step (25 mV on
+  store) starts from a hold already 48.6 mV above store. The rectangular one reads -37.9% and the
+  decaying one -59.2%, and the decaying 30 to 100% pulses read 7 to 11% short.
+- A full-scale hold leaks down at 183 pA (``pos_leak_pa`` in ``detectors``), against under 1 pA
+  at the other crossings, which accounts for most of the -0.78 mV hold shift. A plain ngspice copy
+  of the ``detectors`` deck at ff_hot_lv with device currents saved shows 121 pA flowing back from
+  the hold (1.28 V) through xpass_inner into the middle node (0.94 V), and 34 pA through
+  xpresetp. The gate of xpass_inner (drive, 1.62 V) is only 0.33 V above the hold there.
+- In ``stability_pos`` the margin falls smoothly from 87 to 53 deg over the sweep except at
+  0.32 uA, where it reads -32.7 deg between 84.5 and 86.5 deg at its neighbours. A plain ngspice
+  copy of that deck which prints the operating point shows the stop comparator switching at that
+  current (stop_on at 1.07 V, halfway between its levels), so the linearised loop includes the
+  comparator's gain there. The copy reads -39.5 deg at the same point, so the figure moves with
+  small numerical changes. Whether the loop rings in a transient at that current has not been
+  checked.
+
+Negative loop at ss_passive_low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``neg_loop_phase_margin_slow`` and ``neg_loop_worst_margin`` read 44.3 deg against at least
+45 deg, both at the 0.1 V/us tracking current (0.029 uA). The crossover there is 28.4 MHz, against
+20 to 24 MHz at the other crossings. Low resistors raise the bias current by half (5.2 uA in
+``buffer``'s ``idd_bias_ua``, against 3.5 uA at the high-resistance crossings). With slow devices
+this moves the crossover up toward the drive pole, which is the most likely cause.
+
+Divider at low capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``ratio_4v`` reads -1.53% at ff_hot_lv and -1.66% at ss_passive_low against -1.5 to 1.5%. The 4 V
+ratio follows the MIM corner (+1.18 and +1.28% at high capacitance, -1.53 and -1.66% at low),
+because the fixed estimates of plate and wiring parasitics do not scale with it. At the same
+passives the slow crossing reads 0.11 to 0.13 points lower than the fast one. The divider in this
+tree also reads -1.52% at ff_hot (the same bench run in the same configuration), so this miss is
+not limited to the crossings.
+
+Not run here
+------------
+
+The crossings were not run on extracted layouts, because no block is drawn yet. The harsher
+passive crossings (slow devices with low passives at 1.62 V and -40 C, fast devices with high
+passives at 1.62 V and 85 C) were not run.

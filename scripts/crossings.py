@@ -1,0 +1,215 @@
+#!/usr/bin/env python3
+import argparse
+import hashlib
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/kawmon_crossings.toml"
+RUNS = ROOT / "build" / "crossings"
+
+CROSSINGS = ["ss_cold_hv", "ff_hot_lv", "ff_passive_high", "ss_passive_low"]
+
+# shortest benches of each block
+BENCHES = [
+    ("kawmon_divider", "divider_ratio"),
+    ("kawmon_peak_pos, kawmon_peak_neg", "detectors"),
+    ("kawmon_peak_pos", "stability_pos"),
+    ("kawmon_peak_pos", "peak_pos_steps"),
+    ("kawmon_peak_neg", "stability_neg"),
+    ("kawmon_peak_neg", "peak_neg_steps"),
+    ("kawmon_buffer", "buffer"),
+    ("kawmon_buffer", "stability_buffer"),
+    ("kawmon_bias", "startup"),
+    ("kawmon", "function"),
+]
+
+
+# ROWS
+def read_rows(path, key="spec"):
+    data = tomllib.loads((ROOT / path).read_text())
+    rows = read_rows(data["include"], key) if "include" in data else []
+    return rows + data.get(key, [])
+
+
+def read_benches(path):
+    return read_rows(path, "bench")
+
+
+def corner_rows(rows, bench):
+    """Rows on this bench's figures, keeping a typical-only row only where no other row holds its figure."""
+    chosen = []
+    for row in rows:
+        if not row["figure"].startswith(bench + "."):
+            continue
+        if row.get("stretch") or "samples" in row or "at" in row:
+            continue
+        chosen.append(row)
+    every_corner = {row["figure"] for row in chosen if "corners" not in row}
+    return [row for row in chosen if "corners" not in row or row["figure"] not in every_corner]
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if "unit" in row else ""
+    if "min" in row and "max" in row:
+        if row["min"] == row["max"]:
+            return f"exactly {row['min']:g}{unit}"
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def meets(row, value):
+    if value != value:
+        return False
+    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+
+
+# RUNS
+def simulate(bench, corner):
+    out = RUNS / f"{bench}.{corner}"
+    log = RUNS / f"{bench}.{corner}.log"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic",
+               "-j", "1", "--out", str(out)]
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+        # wait4 rather than wait, to get the CPU of this run and the ngspice under it
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    figures = read_figures(log.read_text(), bench, corner)
+    print(f"{bench} {corner}: {cpu:.1f} s CPU, exit {process.returncode}, "
+          f"{len(figures)} figures", file=sys.stderr, flush=True)
+    return figures, cpu
+
+
+def read_figures(text, bench, corner):
+    """Figures from signoff's summary line, 'BENCH CORNER: name=value, name=value'."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.startswith(f"{bench} {corner}:"):
+            continue
+        for pair in line.split(":", 1)[1].split(","):
+            name, _, value = pair.strip().partition("=")
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                pass
+    return figures
+
+
+# RUN NAME
+def used_files(config, benches):
+    decks = {bench["name"]: bench.get("deck") for bench in read_benches(config)}
+    files = set((ROOT / "cells").glob("*.sp")) | set((ROOT / "kawmon").glob("*.py"))
+    files |= set((ROOT / "rtl").glob("*.sv"))
+    files |= {ROOT / config, *(ROOT / "signoff").glob("*.toml")}
+    pending = [ROOT / decks[bench] for bench in benches if decks.get(bench)]
+    while pending:
+        path = pending.pop()
+        if path in files or not path.is_file():
+            continue
+        files.add(path)
+        for match in re.finditer(r"^\.include\s+(\S+)", path.read_text(), re.MULTILINE | re.IGNORECASE):
+            pending.append(ROOT / match.group(1))
+    return sorted(files)
+
+
+def tree_state(files):
+    digest = hashlib.sha1()
+    for path in files:
+        if path.is_file():
+            digest.update(str(path.relative_to(ROOT)).encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def run_name():
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True).stdout
+
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    status = git("status", "--porcelain", "cells", "benches", "rtl", "signoff", "kawmon")
+    changed = sorted({Path(line[3:]).parts[0] for line in status.splitlines()})
+    if changed:
+        commit += " with uncommitted changes in " + ", ".join(f"``{folder}/``" for folder in changed)
+    return commit
+
+
+# TABLE
+def cell(row, figures):
+    figure = row["figure"].split(".", 1)[1]
+    if figure not in figures:
+        return "no figure, miss", False
+    value = figures[figure]
+    text = f"{value:.4g}"
+    if "corners" in row:
+        return text, True
+    if meets(row, value):
+        return text, True
+    return f"{text}, miss", False
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
+    parser.add_argument("--bench", action="append", help="these benches only")
+    args = parser.parse_args()
+    benches = [(block, bench) for block, bench in BENCHES if not args.bench or bench in args.bench]
+
+    RUNS.mkdir(parents=True, exist_ok=True)
+    rows = read_rows(CONFIG)
+    name = run_name()
+    files = used_files(CONFIG, [bench for _, bench in benches])
+    state = tree_state(files)
+
+    runs = [(bench, corner) for _, bench in benches for corner in CROSSINGS]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = dict(zip(runs, pool.map(lambda run: simulate(*run), runs)))
+    cpu = sum(seconds for _, seconds in results.values())
+    print(f"total {cpu:.0f} s CPU over {len(runs)} runs", file=sys.stderr)
+
+    # A tree edited during the run leaves runs of different versions in one table, so say so.
+    if tree_state(files) != state:
+        name += ", edited while the run was going (rerun it)"
+        print("cells, benches or configurations changed during the run", file=sys.stderr)
+
+    print(f"Schematic netlists, commit {name}, configuration ``{CONFIG}``.")
+    print()
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    header = ["block", "bench", "row", "limit"] + CROSSINGS
+    print("   * - " + "\n     - ".join(header))
+
+    misses = []
+    for block, bench in benches:
+        for row in corner_rows(rows, bench):
+            entries = [block, bench, row["name"], limit_text(row)]
+            if "corners" in row:
+                entries[3] += " (" + ", ".join(row["corners"]) + " only)"
+            for corner in CROSSINGS:
+                text, met = cell(row, results[(bench, corner)][0])
+                entries.append(text)
+                if not met:
+                    misses.append(f"- ``{row['name']}`` at {corner}: {text.removesuffix(', miss')} "
+                                  f"against {limit_text(row)}")
+            print("   * - " + "\n     - ".join(entries))
+
+    print()
+    if misses:
+        print("Missed rows:")
+        print()
+        print("\n".join(misses))
+    else:
+        print("Every row was met.")
+
+
+if __name__ == "__main__":
+    main()
