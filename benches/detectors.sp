@@ -76,6 +76,13 @@ save v(store) v(hold_pos) v(hold_neg) v(probe_store) v(xprobe.drive) v(xprobe.so
 + i(vidd_pos) i(vidd_neg)
 tran 1n 32u 0 20n
 
+* RUN LENGTH
+* A meas whose window lies past the end of the run returns 0, so a short run must fail here.
+if vecmax(time) < 31.99u
+  echo "error: the run stopped before its last reading"
+  quit 1
+end
+
 * BASELINE AFTER ARM
 meas tran store_base find v(store) at=3.95u > meas.log
 meas tran pos_base find v(hold_pos) at=3.95u > meas.log

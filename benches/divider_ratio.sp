@@ -30,6 +30,13 @@ Cload16 store16 0 50f
 .control
 set num_threads=1
 tran 0.5n 3u
+
+* RUN LENGTH
+* A meas whose window lies past the end of the run returns 0, so a short run must fail here.
+if vecmax(time) < 2.99u
+  echo "error: the run stopped before its last reading"
+  quit 1
+end
 meas tran before4 avg v(store4) from=1.8u to=1.95u
 meas tran after4 avg v(store4) from=2.8u to=2.95u
 meas tran before16 avg v(store16) from=1.8u to=1.95u

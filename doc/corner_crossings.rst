@@ -69,11 +69,8 @@ runs, the script says so in the run line of the table, and the table must then b
 Results
 -------
 
-Schematic netlists, commit 5a22fb1 with uncommitted changes in ``benches/``, ``cells/`` and
-``kawmon/`` (the divider with its far-plate preset gates), configuration
-``crossings/kawmon_crossings.toml``. The 40 runs took 835 s of CPU. The run was repeated once,
-because the divider and its benches changed during the first pass. No file that these benches
-use changed during the repeat.
+Schematic netlists, commit d255634, configuration ``crossings/kawmon_crossings.toml``. The 40 runs
+took 870 s of CPU. No deck, cell, sequencer RTL or configuration changed during the runs.
 
 .. list-table::
    :header-rows: 1
@@ -90,26 +87,26 @@ use changed during the repeat.
      - divider_ratio
      - ratio_4v
      - -1.5 to 1.5 %
-     - 1.176
-     - -1.526, miss
-     - 1.282
-     - -1.655, miss
+     - 1.357
+     - -1.354
+     - 1.462
+     - -1.482
    * - kawmon_divider
      - divider_ratio
      - ratio_16v
      - -1.5 to 1.5 %
-     - 0.6534
-     - -0.4736
-     - 0.6592
-     - -0.4832
+     - 0.6982
+     - -0.4288
+     - 0.704
+     - -0.4384
    * - kawmon_peak_pos, kawmon_peak_neg
      - detectors
      - pos_pass_overdrive
      - at least 0.2 V
-     - 0.6618
-     - 0.7745
-     - 0.7044
-     - 0.7511
+     - 0.6626
+     - 0.7753
+     - 0.7053
+     - 0.7519
    * - kawmon_peak_pos
      - stability_pos
      - pos_loop_phase_margin_slow
@@ -138,24 +135,24 @@ use changed during the repeat.
      - stability_pos
      - pos_loop_slew_margin
      - at least 70 deg
-     - 60.44, miss
-     - 56.11, miss
-     - 61.23, miss
-     - 54.54, miss
+     - 60.47, miss
+     - 56.13, miss
+     - 61.26, miss
+     - 54.56, miss
    * - kawmon_peak_pos
      - peak_pos_steps
      - pos_held_step
      - -1 to 1 %
-     - -16.2, miss
-     - -59.17, miss
-     - -13.73, miss
-     - -20.6, miss
+     - -16.18, miss
+     - -59.42, miss
+     - -14.69, miss
+     - -20.57, miss
    * - kawmon_peak_pos
      - peak_pos_steps
      - pos_hold_shift
      - -0.25 to 0.25 mV
      - 0.0106
-     - -0.7788, miss
+     - -0.7883, miss
      - 0.0096
      - 0.0077
    * - kawmon_peak_neg
@@ -187,17 +184,17 @@ use changed during the repeat.
      - neg_loop_slew_margin
      - at least 70 deg
      - 72.75
-     - 79.06
-     - 77.61
+     - 79.08
+     - 77.62
      - 74.2
    * - kawmon_peak_neg
      - peak_neg_steps
      - neg_held_step
      - -1 to 1 %
-     - -2.524, miss
-     - -9.214, miss
-     - -5.738, miss
-     - 2.994, miss
+     - -2.537, miss
+     - -9.192, miss
+     - -5.728, miss
+     - 2.989, miss
    * - kawmon_peak_neg
      - peak_neg_steps
      - neg_hold_shift
@@ -275,9 +272,9 @@ use changed during the repeat.
      - baseline_function
      - -40 to 40 mV
      - 19.1
-     - 48.8, miss
-     - 13.52
-     - 9.709
+     - 48.78, miss
+     - 13.72
+     - 9.721
 
 Misses
 ------
@@ -288,7 +285,7 @@ same causes:
 - ``pos_loop_slew_margin`` reads 54.5 to 61.2 deg against at least 70 deg at every crossing.
   The full-scale slew ends at 35 to 57 uA (``slew_current_ua``), where the drive pole sets the
   margin, as at tt, ss_cold and ff_hot.
-- ``pos_held_step`` reads -16.2, -13.7 and -20.6% against -1 to 1% at ss_cold_hv,
+- ``pos_held_step`` reads -16.2, -14.7 and -20.6% against -1 to 1% at ss_cold_hv,
   ff_passive_high and ss_passive_low. Each worst case is the decaying 10% pulse
   (``error_decay_10_pct``), which is caught once its tracking current has fallen under the
   0.45 uA stop current. ff_hot_lv reads -59.2% for the reason given below.
@@ -339,12 +336,30 @@ this moves the crossover up toward the drive pole, which is the most likely caus
 Divider at low capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``ratio_4v`` reads -1.53% at ff_hot_lv and -1.66% at ss_passive_low against -1.5 to 1.5%. The 4 V
-ratio follows the MIM corner (+1.18 and +1.28% at high capacitance, -1.53 and -1.66% at low),
-because the fixed estimates of plate and wiring parasitics do not scale with it. At the same
-passives the slow crossing reads 0.11 to 0.13 points lower than the fast one. The divider in this
-tree also reads -1.52% at ff_hot (the same bench run in the same configuration), so this miss is
-not limited to the crossings.
+The 4 V ratio follows the MIM corner, because the fixed estimates of plate and wiring parasitics
+do not scale with it. It reads +1.36 and +1.46% at high capacitance and -1.35 and -1.48% at low,
+against -1.5 to 1.5%, after the 4 V trim was re-centred for the wider reset gate. A first pass on
+the earlier trim missed at both low-capacitance crossings (-1.53 and -1.66%).
+
+Attempts on the new misses
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Positive detector at ff_hot_lv: a mirror load of 8 um instead of 4 um (both devices) lets drive
+  rise closer to vdd, and moved ``pos_held_step`` from -59.4% to -52.6% (6 um: -53.9%,
+  ``peak_pos_steps`` at ff_hot_lv, scratch copies of the cell). The kick still overshoots, so the
+  cell was not changed. Device currents in a plain ngspice copy of that run show the cause. 20 ns
+  after the kick the mirror's diode carries 24.6 uA but its output device, in triode, only
+  13.5 uA, so drive stops near 1.47 V, 0.15 V under the source node. There the outer pass device
+  still conducts 1.0 to 1.6 uA, and the inner one conducts while the middle node stays above
+  drive. The drive-gated shunt does not help, because its source sits on vrest and its body on
+  vss, which lifts its threshold above the 0.48 V of gate drive that it has at this supply. The
+  turn-off needs a cut-off that is referred to the source node rather than to vrest. This stays
+  open in ``signoff/pending`` with the positive detector's fast-corner rows.
+- Negative loop at ss_passive_low: a drive resistor of 66 kohm instead of 72 kohm gives 46.3 deg
+  there (tt 52.2 deg, ``stability_neg``). It costs the decaying pulses, and the 16 V negative
+  slope with decaying pulses at ss_cold went from -4.44% to -4.78% against -5%
+  (``transfer_16v_decay``). The cell was not changed, and the miss is listed in
+  ``signoff/pending``.
 
 Not run here
 ------------

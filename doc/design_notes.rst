@@ -1115,15 +1115,78 @@ What stays open
   the committed cell at ss_cold, but it is worse than the committed cell at 10% at ff_hot, and the rows that guard
   a replacement (droop, burst, baselines, far plates, arm disturbance, supply) were not run on it.
 
-First arm after the operating point
------------------------------------
+Far-plate preset at ss_cold
+---------------------------
 
-The whole-circuit benches start from the operating point, where store and the far plates of the
-16 V array float (store 1.046 V at 10 ns at ss_cold). During the first arm the reset gate pulls
-store to vrest while the far plates charge through the T-switch's small devices, and at ss_cold
-they reach only 0.76 V of the 1.0 V rest level by the end of the arm. Their current through the
-16 V array holds store 3.5 mV above vrest when reset_store falls, and store keeps falling after
-the positive hold has acquired it. The first positive event of each bench then reads short
-(function bench at ss_cold: +116.6 mV against +125 mV). A scratch divider with low-threshold
-devices for both small T-switch devices gave the same capture (116.3 mV), so the far-plate path is
-not the only cause. This is open (``signoff/pending``, function_corners).
+At ss_cold the first positive 4 V reading of the whole-circuit benches came out short (function
+bench, +116.6 mV against +125 mV). The cause was the T-switch's path to vrest. An nfet_01v8 with
+its gate at 1.62 V stops about 0.2 V short of a 1.0 V source at -40 C, so the middle node stayed
+at 0.78 V and the far plates at 0.75 V through every arm, and kept creeping up in subthreshold.
+Their charging current of about 0.2 uA ran through the 16 V array into store. Store then sat 3 to
+4 mV above vrest through the reset gate while reset_store was high, and kept falling after the
+positive hold had acquired it (``signoff sim`` of a copy of ``function`` that saves the inner
+nodes, ss_cold, commit 5a22fb1). Low-threshold nfets alone had not fixed it in the earlier scratch
+run, because they still stop short.
+
+The same arm also showed a second, latent fault. A range change from 4 V to 16 V kicks store down
+by about 0.37 V, and the 1 um reset gate settled it with a time constant of about 0.3 us. Store
+was still 40 mV low when reset_hold fell, and the negative hold acquired that level and stayed
+80 mV under its rest level for the whole arm. No bench had a negative event in the arm after a
+range change, so no row saw it.
+
+The fix has three parts, and the change went through its own review (``doc/design_review.rst``,
+findings 44 to 46).
+
+- Both paths to vrest (the preset from the far plates to the middle node, and the middle node's
+  hold on vrest) are transmission gates of an nfet_01v8_lvt and a pfet_01v8_lvt.
+- The reset gate is 7 um (nfet) and 4 um (pfet), about 85 ns on 15 pF at ss_cold, so store is
+  back within 0.1 mV of a range change's kick when reset_hold falls 500 ns later.
+- The preset has its own sequencer output, which falls one clock before reset_hold. A first
+  version tied the preset to reset_hold. The far plates of a 16 V to 4 V change were then still
+  charging when the holds were released, store stood 19.7 mV above vrest, and the +100% reading of
+  that 4 V arm was 3.49% short at ss_cold (``host_large_small``). With the preset released first,
+  store settles through the reset gate on its own 3.9 pF before the detectors acquire it, and the
+  same reading is within 0.03% at every corner.
+
+The wider reset gate added about 7 fF of junction capacitance on store, which moved the 4 V ratio
+to -1.52% at ff_hot. The 4 V trim cell went from 5.81 to 5.52 um, which re-centres the ratio at
++0.11, +1.35 and -1.35% at tt, ss_cold and ff_hot (``divider_ratio``, schematic). The function
+bench now captures all four readings at every corner.
+
+Time grid in the whole-circuit benches
+--------------------------------------
+
+The whole-circuit benches ran with a 20 ns step limit, which moved the detectors' figures by up
+to 3 points against a 0.1 ns limit. Each event of every whole-circuit bench now has a chain of
+pulse sources (``benches/event_grid.inc``) whose corners force steps of 25 ps over its first 4 ns
+and of 200 ps up to 30 ns, where the detectors acquire. The 20 ns limit still applies elsewhere. A
+transfer bench then takes about 90 s of CPU at tt against 17 s before, within the budget of 120 s.
+On the 4 V rect333 bench at tt the positive slope went from +2.74% to +1.93% with the grid, and a
+grid of 25 ps with a 2 ns limit gave +1.94% (``signoff sim`` of four copies of the deck, before the
+divider fix). ``doc/bench_cpu.rst`` gives every transfer bench at the bench's step and at half of
+it.
+
+Far-plate bench after a negative event
+--------------------------------------
+
+The +10% reading after a -100% event with no re-arm (``far_plates_after_negative``) is short at
+ss_cold and ff_hot. The negative event is not the cause. The row is one 10% point against the
+nominal ratio, so it carries the divider ratio and the positive detector's own 10% step error.
+At ss_cold the detector alone reads -6.38% at 10% (``peak_pos_steps``) and the 4 V ratio is
++1.35%, which gives -5.0%, and the bench reads -5.07%. At ff_hot the figures are -5.55% and
+-1.35%, and the bench reads -7.55%. The row stays open with the positive detector's 10% step.
+
+Measures past the end of a run
+------------------------------
+
+ngspice 45 returns 0 with no error for a ``meas ... avg`` whose window lies past the end of the
+run, and cuts one that is only partly past it short without a warning. The ``far_plates`` and
+``arm_disturbance`` decks printed their figures from such measures with no check, so a run that
+stopped early would have printed a zero reading. For the two ``arm_step*_visible`` rows, which
+need a baseline change of at least 3 mV, a zero baseline would have read as about 1000 mV and
+passed. These two decks and ``host_large_small``, whose figures are differences of readings of
+out or store, now set each reading to 0 first, check that all readings lie between 0.5 and 1.5 V
+and that the run reached its last window, and end with ``quit 1`` otherwise, which voids the run.
+The check was tried on a copy of ``host_large_small`` stopped at 5 us, which signoff failed with
+the deck's message. ``detectors`` and ``divider_ratio`` now check that the run reached its end,
+and ``buffer``, ``startup`` and ``supply_current`` have checks of their own on what they print.

@@ -402,3 +402,60 @@ unless it names another.
      - medium
      - The latch is removed. The burst shift is under 0.15 mV at every corner.
      - ``supply_burst_4v`` and ``supply_burst_16v``, every corner
+
+Review of the divider's far-plate preset and reset gate
+--------------------------------------------------------
+
+At ss_cold the T-switch's nfet path to vrest left the far plates and the middle node near 0.78 V,
+and their charging current held store 3 to 4 mV above vrest while the detectors acquired it. The
+change makes both paths to vrest transmission gates of low-threshold devices and widens the reset
+gate so that store settles from a range change within step 1 of the arm. The changed plan was read
+with the specification alone, and the cases below were worked in scratch decks of the divider's
+switches with the arrays as ideal capacitors. The "covered by" column names the run of the final
+cells (``signoff run signoff/kawmon.toml``, schematic) unless it names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - A range change from 16 V to 4 V, and the first arm after the operating point, start with the
+       far plates at 0 V. They settle through the preset, middle-node and reset gates in series
+       (about 160 ns at ss, -40 C, 1.62 V), and store is still 7.4 mV high when reset_hold falls
+       at 500 ns. Every positive reading of that arm is about 6.8 mV short.
+     - high
+     - The sequencer has one more output, preset, which falls one clock before reset_hold. The
+       far plates then float while store is still held, and store settles on its own 3.9 pF
+       before the detectors acquire it. With the preset tied to reset_hold instead, the +100%
+       reading of a 4 V arm after a 16 V arm was 3.49% short at ss_cold (``host_large_small``),
+       and it is now within 0.03% at every corner.
+     - project rows ``host_pos_return`` and ``host_neg_return``, every corner; the first arm of
+       every whole-circuit bench; ``function_corners``
+   * - 45
+     - A twice-full-scale event in the 16 V range with 66 ps edges lifts store to 2.6 V, because
+       the range switch is about 25 ohm, not 9 ohm. The reset pfet then conducts into vrest and
+       leaves a false negative record of 6.3 mV (6 um pfet, ff, 85 C, 1.62 V).
+     - medium
+     - The reset pfet is 4 um. In the whole circuit a +32 V event with 66 ps edges leaves hold_neg
+       within 0.5 mV at every corner. A -32 V event leaves hold_pos 3.59 mV high at ff_hot,
+       from the positive detector, and that row is open (``signoff/pending``). No series
+       resistor was added between the sense stack and store. The cell's comment gives 25 ohm.
+     - project rows ``far_plates_false_negative_16v`` and ``far_plates_false_positive_16v``,
+       every corner
+   * - 46
+     - The charge that the reset gate and the preset leave on store when reset_store falls misses
+       0.3 mV at the fast, hot corners (+0.91 mV at ff, 85 C, 1.62 V). No width ratio holds both
+       supply ends.
+     - low
+     - The preset now opens while store is held, so its share settles before the holds are
+       released. The reset gate alone moves store by -0.48 to +0.12 mV in the 4 V range and by
+       under 0.13 mV in the 16 V range (scratch deck of the divider cell with preset falling
+       2.6 us before reset_store, at ss_cold, tt, ff_hot and ff at 85 C and 1.62 V). The
+       shift is an offset on the polarity whose detector does not follow it, so the slope fit
+       keeps its intercept, and the budget is 1 mV.
+     - transfer benches (``offset_pos_mv``, ``offset_neg_mv``) and the symmetry rows, every corner

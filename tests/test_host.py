@@ -62,39 +62,20 @@ def test_record_too_short_raises(case):
         run(idle_figures, *idle_record(case))
 
 
-def test_late_arm_raises(case):
-    case["arm_us"] = [0.5, 300.5, 700.5, 900.5]
-    with pytest.raises(MeasureError, match="re-arms every 300 us"):
-        run(idle_figures, *idle_record(case))
-
-
-def test_late_select_edge_raises(case):
-    case["select_first_edge_us"] = 60
-    with pytest.raises(MeasureError, match="no select-high reading within 50 us"):
-        run(idle_figures, *idle_record(case))
-
-
-def test_select_never_toggling_raises(case):
-    case["select_first_edge_us"] = 10_000
-    with pytest.raises(MeasureError, match="no select-high reading"):
-        run(idle_figures, *idle_record(case))
-
-
-def test_ready_falling_before_reading_raises(case):
-    case["ready_high_us"] = 10
-    with pytest.raises(MeasureError, match="ready falls .* before the select-high reading"):
-        run(idle_figures, *idle_record(case))
-
-
-def test_ready_high_at_start_raises(case):
-    case["ready_at_start"] = True
-    with pytest.raises(MeasureError, match="starts with ready high"):
-        run(idle_figures, *idle_record(case))
-
-
-def test_pad_event_raises(case):
-    case["event_us"] = 150
-    with pytest.raises(MeasureError, match="pad event at 150"):
+@pytest.mark.parametrize(
+    "changes, message",
+    [
+        ({"arm_us": [0.5, 300.5, 700.5, 900.5]}, "re-arms every 300 us"),
+        ({"select_first_edge_us": 60}, "no select-high reading within 50 us"),
+        ({"select_first_edge_us": 10_000}, "no select-high reading"),
+        ({"ready_high_us": 10}, "ready falls .* before the select-high reading"),
+        ({"ready_at_start": True}, "starts with ready high"),
+        ({"event_us": 150}, "pad event at 150"),
+    ],
+)
+def test_bad_sequence_raises(case, changes, message):
+    case.update(changes)
+    with pytest.raises(MeasureError, match=message):
         run(idle_figures, *idle_record(case))
 
 

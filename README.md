@@ -18,61 +18,66 @@ reading just after arm, so the detector and buffer offsets cancel.
       4 MIM in series        +-- 4 V array to vss   kawmon_peak_neg               +--> kawmon_buffer --> out (2 pF, ADC)
                              +-- 16 V array -- range T-switch                     |          ^ select
                              +-- reset gate -- vrest  OTA -> CS (Miller) -> nfet pair -> hold_neg
- clk, arm, range_in --> kawmon_seq --> reset_store, reset_hold, range, ready
+ clk, arm, range_in --> kawmon_seq --> reset_store, reset_hold, preset, range, ready
                         kawmon_bias --> nbias to every amplifier
 ```
 
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/kawmon.toml` on the schematic
-(no block is drawn yet), at commit 5217f28, with the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+(no block is drawn yet), at commit d255634, with the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). The droop rows run at 85 C
 at every corner, and the mismatch rows take 10 fixed-seed samples at tt. "Worst" is the corner or
 mismatch sample furthest from the limit.
 
 | figure | limit | tt | worst | state |
 |---|---|---|---|---|
-| +-50% readings within 5%, both ranges | 4 of 4 | 4 (+122.4, -125.5, +125.1, -124.8 mV against +-125 mV) | 3 at ss_cold | met at tt, open at ss_cold |
-| slope, 100 ns pulses, 333 ps rise, 4 V (pos, neg) | +-5% | +2.74%, +0.46% | +8.63% (pos) at ff_hot | neg met, pos open |
-| slope, 100 ns pulses, 333 ps rise, 16 V (pos, neg) | +-5% | +1.17%, +0.14% | +8.70% (pos) at ff_hot | neg met, pos open |
-| slope, decaying pulses, 4 V (pos, neg) | +-5% | +2.73%, -0.55% | +6.18% (pos) at ss_cold | neg met, pos open |
-| slope, decaying pulses, 16 V (pos, neg) | +-5% | +1.61%, -1.22% | +5.90% (pos) at ff_hot | neg met, pos open |
-| slope under mismatch, 333 ps (4 V pos, neg; 16 V pos, neg) | +-5% | | +4.86%, +1.82%, +3.24%, +1.53% | met |
-| symmetry under mismatch, 333 ps, 4 V and 16 V | +-5% | | +2.69%, +3.04% | met |
-| symmetry at 90%, 333 ps, 4 V and 16 V | +-5% | +0.93%, +1.14% | +7.12% (16 V) at ff_hot | open at ff_hot |
-| symmetry at 90%, decaying pulses, 4 V and 16 V | +-5% | -0.17%, +0.72% | +5.41% (16 V) at ff_hot | 4 V met, 16 V open |
-| reading within 98%, 100 ns pulses | 300 ns | 79 ns | 126 ns at ss_cold | met |
-| reading within 98%, decaying pulses | 300 ns | 78 ns | 85 ns at ss_cold | met |
-| shift after a supply burst | +-4 mV | 0.009 mV | 0.14 mV at ff_hot | met |
+| +-50% readings within 5%, both ranges | 4 of 4 | 4 (+125.0, -125.4, +124.8, -124.8 mV against +-125 mV) | 4 at every corner | met |
+| slope, 100 ns pulses, 333 ps rise, 4 V (pos, neg) | +-5% | +0.86%, +0.39% | +6.74% (pos) at ff_hot | neg met, pos open |
+| slope, 100 ns pulses, 333 ps rise, 16 V (pos, neg) | +-5% | +0.41%, +0.04% | +7.27% (pos) at ff_hot | neg met, pos open |
+| slope, decaying pulses, 4 V (pos, neg) | +-5% | +0.54%, -1.18% | -3.52% (neg) at ss_cold | met |
+| slope, decaying pulses, 16 V (pos, neg) | +-5% | +0.60%, -1.46% | +4.76% (pos) at ff_hot | met |
+| slope under mismatch, 333 ps (4 V pos, neg; 16 V pos, neg) | +-5% | | +1.32%, +1.08%, +0.89%, +0.70% | met |
+| symmetry under mismatch, 333 ps, 4 V and 16 V | +-5% | | +0.86%, +0.93% | met |
+| symmetry at 90%, 333 ps, 4 V and 16 V | +-5% | +0.14%, +0.18% | +5.90% (16 V) at ff_hot | open at ff_hot |
+| symmetry at 90%, decaying pulses, 4 V and 16 V | +-5% | -0.52%, -0.05% | +4.33% (16 V) at ff_hot | met |
+| reading within 98%, 100 ns pulses | 300 ns | 79 ns | 91 ns at ss_cold | met |
+| reading within 98%, decaying pulses | 300 ns | 77 ns | 85 ns at ss_cold | met |
+| shift after a supply burst | +-4 mV | 0.009 mV | 0.024 mV at ff_hot | met |
 | droop over 100 us at 85 C | +-10 mV | -0.50 mV (neg) | -0.54 mV at ss_cold | met |
-| droop over 1 ms at 85 C (stretch) | +-10 mV | -4.99 mV (neg) | -5.22 mV at ss_cold | met |
-| supply current while armed | 130 uA | 108.3 uA | | met |
+| droop over 1 ms at 85 C (stretch) | +-10 mV | -5.01 mV (neg) | -5.24 mV at ss_cold | met |
+| supply current while armed | 130 uA | 108.4 uA | | met |
 | buffer phase margin, gain margin | 45 deg, 10 dB | 75.0 deg, 39.8 dB | 69.5 deg at ff_hot, 38.1 dB at ss_cold | met |
-| detector loop phase margin, 0.1 and 125 V/us, broken loop | 45 deg | pos 80.3 / 54.7, neg 50.5 / 72.0 deg | 49.7 deg (pos, fast, ff_hot) | met |
+| detector loop phase margin, 0.1 and 125 V/us, broken loop | 45 deg | pos 80.2 / 54.7, neg 50.5 / 72.0 deg | 49.7 deg (pos, fast, ff_hot) | met |
 | detector loop, worst margin over the pass current | 45 deg | pos 51.5, neg 50.5 deg | 48.8 deg (pos) at ff_hot | met |
 | detector loop where a full-scale step ends its slew | 70 deg | pos 58.2, neg 76.7 deg | 54.8 deg (pos) at ff_hot | pos open |
-| held step over store step, detector alone, every point | +-1% | pos -18.3%, neg -1.91% | -18.3% (pos, decaying 10%) at tt | open |
+| held step over store step, detector alone, every point | +-1% | pos -19.2%, neg -1.53% | -19.2% (pos, decaying 10%) at tt | open |
+| a +100% reading kept through a +10% event with no re-arm, each hold and range | +-2.5 mV | under 0.002 mV | -0.0045 mV at ff_hot | met |
+| a 4 V reading after a 16 V arm against one before it | +-1% | +0.02%, 0.00% | -0.03% (neg) at ss_cold | met |
+| baseline step between idle arms 300 us apart | +-3 mV | 0.060 mV (pos) | | met |
 | bias current after 1 us and 1 ms ramps | 0.95 to 1.05 | 1.00, 1.00 | 1.00 | met |
-| sequencer checks, failures, unknowns after reset | >= 100, 0, 0 | 16468, 0, 0 | | met |
-| baseline after arm against vrest | +-40 mV | 10.9 mV | -34.6 mV at ff_hot | met |
+| sequencer checks, failures, unknowns after reset | >= 100, 0, 0 | 20585, 0, 0 | | met |
+| baseline after arm against vrest | +-40 mV | 8.1 mV | -34.3 mV at ff_hot | met |
 | model slope against the transistors | +-2% | | | the model is not built |
 
-Both detectors drive their pass pairs in current mode: the drive node carries a diode that the
-pass pair mirrors and a defined resistor, so a small step turns the pass device on within
-tens of nanoseconds, and each acquisition ends at a defined pass current. The negative detector
-meets every whole-circuit slope and symmetry row at every corner. The positive detector
-overshoots large steps where the slew ends at ff_hot (54.8 degrees of margin there against the
-70 it needs), so its slope is +8.6 to +8.7% at ff_hot. At ss_cold store is still settling when
-the first arm of a bench releases the holds, and the positive hold cannot follow it down, so the
-first positive event reads short and the 4 V slope is +6.8%.
-`signoff/pending` lists every open row with its figure and reason.
+Both detectors drive their pass pairs in current mode: the drive node carries a diode that the pass
+pair mirrors and a defined resistor, so a small step turns the pass device on within tens of
+nanoseconds, and each acquisition ends at a defined pass current. Every function, slope, symmetry
+and settling row of the whole circuit is met at every corner, except the positive detector's rows
+with 100 ns pulses at ff_hot. There it overshoots large steps where the slew ends (54.8 degrees of
+margin against the 70 it needs), so its slope with 100 ns pulses is +6.7 to +7.3% and the symmetry
+at 90% is +5.3 to +5.9%. Its 10% steps read 5 to 6% short at ss_cold and ff_hot, which leaves the
++10% reading after a -100% event open there, and fast devices on the low supply break its
+acquisition after the kick (`doc/corner_crossings.rst`). Each arm presets the far plates of the 16
+V array and releases them one clock before the holds, so store has settled when the detectors
+acquire it, also in the first arm after a range change. `signoff/pending` lists every open row with
+its figure and reason. The crossings outside CI (`make crossings`) are in
+`doc/corner_crossings.rst`.
 
 ![Transfer at tt](doc/transfer_tt.png)
 
 The plot is made by `make plots` (`scripts/plot_transfer.py`) from the raw files of that run
-(schematic, tt, 333 ps pulses). The +10% point of the 4 V range is the bench's first event. It
-follows the first arm after the operating point, in which store is still settling when the holds
-are released, so the positive hold starts about 3 mV high. `make bench-cpu` re-runs each tt deck of the last run for
+(schematic, tt, 333 ps pulses). `make bench-cpu` re-runs each tt deck of the last run for
 `doc/bench_cpu.rst`.
 
 ## Running it
@@ -131,8 +136,11 @@ ngspice through d_cosim.
   event is not masked by a larger earlier one. While idle it re-arms at least every 300 us,
   because leakage in the direction a detector cannot correct builds up on its hold (budget 8 pA
   on 0.25 pF at 85 C, which is 10 mV in 300 us).
-- Events up to twice full scale of either polarity leave no false record. Beyond that the storage
-  node's junctions clamp, and the next arm restores the monitor.
+- Events beyond full scale (`far_plates` bench): a -16 V event in the 4 V range leaves hold_pos
+  within 0.3 mV, and a +32 V event in the 16 V range leaves hold_neg within 0.5 mV, at every
+  corner. A -32 V event in the 16 V range leaves hold_pos 3.6 mV high at ff_hot, which is open in
+  `signoff/pending`. A positive event beyond full scale in the 4 V range is not benched. Far
+  beyond full scale the storage node's junctions clamp, and the next arm restores the monitor.
 
 ## Layout of the repository
 
@@ -141,8 +149,9 @@ ngspice through d_cosim.
 | cells/ | one SPICE subcircuit a block, and the top level |
 | rtl/ | the arm sequencer and its vector-port view for d_cosim |
 | benches/ | ngspice decks, one a bench, with the shared whole-circuit, detector-step and loop-stability parts |
-| kawmon/ | the measurement package (raw files, slope fit, droop, burst, detector steps) |
+| kawmon/ | the measurement package (raw files, slope fit, droop, burst, detector steps, idle baselines) |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
 | signoff/ | the locked limits (a copy), the configuration and the pending list |
-| scripts/ | the gm/ID and delay table sweep (`make tables`), the broken-loop detector copies (`make loopbreak`, into build/loopbreak/), the transfer plot and the CPU table |
-| doc/ | design review, design notes, bench CPU times |
+| scripts/ | the gm/ID and delay table sweep (`make tables`), the broken-loop detector copies (`make loopbreak`, into build/loopbreak/), the crossings runner (`make crossings`), the transfer plot and the CPU table |
+| crossings/ | the configuration of the crossings outside CI, which adds four corners to signoff/kawmon.toml |
+| doc/ | design review, design notes, corner crossings, bench CPU times |
