@@ -97,12 +97,14 @@ CPfar far vss 175f  $ 47 bottom plates and routing, estimate until extracted
 * In the 4 V range the middle node stays on vrest, so the off devices next to the far plates
 * never conduct in reverse while the plates swing with store. Both paths to vrest are transmission
 * gates, because an nfet alone stops about 0.2 V short of 1.0 V at ss_cold.
+* The wide devices switch only with range, at arm. Only the small preset gate opens in each arm,
+* because a wide one's channel charge would land on the floating far plates.
 * preset falls one clock before reset_hold, so the far plates float while store is still held.
 * Store then settles through the reset gate on its own 3.9 pF before the detectors acquire it, and
 * how close to vrest the plates got does not matter, because only their swing is used.
 XMRA far range_on mid vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=6 ad=8.7 as=8.7 pd=73.5 ps=73.5  $ about 25 ohm, grounds the plates in the 16 V range
 XMRB mid range_on vss vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=6 ad=8.7 as=8.7 pd=73.5 ps=73.5  $ same as XMRA
-XMRR far preset_on mid vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ preset, smallest that brings the plates near vrest in 500 ns
+XMRR far preset_on mid vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ preset, small for little charge on the floating plates
 XMRRP far preset_off mid vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRS mid range_off vrest vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds mid on vrest, switches only at arm
 XMRSP mid range_on vrest vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
