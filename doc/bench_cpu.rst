@@ -14,8 +14,8 @@ bench from about 17 s to about 80 s. The step benches keep their own limits of 4
 and 2 ns (negative) outside the same grid.
 
 The whole run (every bench at three corners, 20 mismatch samples and three planted faults) took
-18 minutes 38 seconds for the spec check and 38 seconds for the faults with 5 jobs on 8 cores,
-while other simulations shared the machine, against CI's 30-minute aim.
+10 minutes 15 seconds for the spec check and 29 seconds for the faults on 8 cores, and the whole
+of ``.ci/run`` about 12 minutes, in a fresh clone of commit 11841b7, against CI's 30-minute aim.
 
 .. list-table::
    :header-rows: 1
