@@ -47,17 +47,18 @@ Each crossing aims at a different weakness:
   thresholds follow the devices. The divider's ratio and the loop crossovers are then pulled
   apart from where the matched corners put them.
 
-Each block is run on its shortest benches, and the whole circuit on ``function``. A figure is
-judged against the row that holds it in the sign-off limits or the project's rows, with the same
-limits as at the sign-off corners. ``buffer_gbw`` is a tt row, so its figure is printed with no
-verdict. The droop and mismatch rows are not run here.
+Each block is run on its shortest benches, and the whole circuit on ``function``. Each figure
+carries the verdict that ``signoff sim`` prints for its row at the crossing, with the same limits
+as at the sign-off corners, rows kept to tt (``buffer_gbw``, ``function_typical``) included. The
+droop and mismatch rows are not run here.
 
 Running
 -------
 
 ``make crossings`` builds what ``make all`` builds and then runs ``scripts/crossings.py``. The
 script runs each bench at each crossing through ``signoff sim`` on the schematic, two runs at a
-time with one core each, and prints the results table in reStructuredText on stdout. Each run
+time with one core each, reads the row verdicts that signoff prints, and prints the results table
+in reStructuredText on stdout. A verdict line it cannot read stops it. Each run
 lands in ``build/crossings/BENCH.CROSSING/``, with signoff's printout beside it in
 ``BENCH.CROSSING.log``. ``--bench NAME`` limits the run to the named benches.
 
@@ -70,7 +71,9 @@ Results
 -------
 
 Schematic netlists, commit d255634, configuration ``crossings/kawmon_crossings.toml``. The 40 runs
-took 870 s of CPU. No deck, cell, sequencer RTL or configuration changed during the runs.
+took 870 s of CPU. No deck, cell, sequencer RTL or configuration changed during the runs. The
+table was printed again by the current ``scripts/crossings.py`` from the logs of those runs, with
+the verdicts that signoff printed in them.
 
 .. list-table::
    :header-rows: 1
@@ -86,16 +89,16 @@ took 870 s of CPU. No deck, cell, sequencer RTL or configuration changed during 
    * - kawmon_divider
      - divider_ratio
      - ratio_4v
-     - -1.5 to 1.5 %
-     - 1.357
-     - -1.354
-     - 1.462
-     - -1.482
+     - at least -1.5, at most 1.5 %
+     - 1.3568
+     - -1.3536
+     - 1.4624
+     - -1.4824
    * - kawmon_divider
      - divider_ratio
      - ratio_16v
-     - -1.5 to 1.5 %
-     - 0.6982
+     - at least -1.5, at most 1.5 %
+     - 0.69824
      - -0.4288
      - 0.704
      - -0.4384
@@ -103,54 +106,54 @@ took 870 s of CPU. No deck, cell, sequencer RTL or configuration changed during 
      - detectors
      - pos_pass_overdrive
      - at least 0.2 V
-     - 0.6626
-     - 0.7753
-     - 0.7053
-     - 0.7519
+     - 0.662632
+     - 0.775257
+     - 0.705301
+     - 0.751903
    * - kawmon_peak_pos
      - stability_pos
      - pos_loop_phase_margin_slow
      - at least 45 deg
-     - 76.7
-     - 86.76
-     - 73.17
-     - 76.38
+     - 76.7048
+     - 86.7559
+     - 73.1654
+     - 76.383
    * - kawmon_peak_pos
      - stability_pos
      - pos_loop_phase_margin_fast
      - at least 45 deg
-     - 55.93
-     - 56.54
-     - 62.66
-     - 48.69
+     - 55.9297
+     - 56.5412
+     - 62.6601
+     - 48.691
    * - kawmon_peak_pos
      - stability_pos
      - pos_loop_worst_margin
      - at least 45 deg
-     - 51.49
-     - -32.69, miss
-     - 55.62
-     - 47.45
+     - 51.487
+     - -32.6921, miss
+     - 55.6208
+     - 47.4529
    * - kawmon_peak_pos
      - stability_pos
      - pos_loop_slew_margin
      - at least 70 deg
-     - 60.47, miss
-     - 56.13, miss
-     - 61.26, miss
-     - 54.56, miss
+     - 60.4692, miss
+     - 56.1274, miss
+     - 61.2583, miss
+     - 54.5596, miss
    * - kawmon_peak_pos
      - peak_pos_steps
      - pos_held_step
-     - -1 to 1 %
-     - -16.18, miss
-     - -59.42, miss
-     - -14.69, miss
-     - -20.57, miss
+     - at least -1, at most 1 %
+     - -16.1818, miss
+     - -59.4206, miss
+     - -14.6895, miss
+     - -20.5715, miss
    * - kawmon_peak_pos
      - peak_pos_steps
      - pos_hold_shift
-     - -0.25 to 0.25 mV
+     - at least -0.25, at most 0.25 mV
      - 0.0106
      - -0.7883, miss
      - 0.0096
@@ -159,46 +162,46 @@ took 870 s of CPU. No deck, cell, sequencer RTL or configuration changed during 
      - stability_neg
      - neg_loop_phase_margin_slow
      - at least 45 deg
-     - 52.37
-     - 57.82
-     - 57.25
-     - 44.32, miss
+     - 52.3681
+     - 57.8222
+     - 57.249
+     - 44.3165, miss
    * - kawmon_peak_neg
      - stability_neg
      - neg_loop_phase_margin_fast
      - at least 45 deg
-     - 72
-     - 71.59
-     - 75.38
-     - 63.66
+     - 71.9958
+     - 71.5919
+     - 75.3765
+     - 63.6573
    * - kawmon_peak_neg
      - stability_neg
      - neg_loop_worst_margin
      - at least 45 deg
-     - 52.37
-     - 56.62
-     - 57.25
-     - 44.32, miss
+     - 52.3681
+     - 56.6242
+     - 57.249
+     - 44.3165, miss
    * - kawmon_peak_neg
      - stability_neg
      - neg_loop_slew_margin
      - at least 70 deg
-     - 72.75
-     - 79.08
-     - 77.62
-     - 74.2
+     - 72.749
+     - 79.0788
+     - 77.6188
+     - 74.2043
    * - kawmon_peak_neg
      - peak_neg_steps
      - neg_held_step
-     - -1 to 1 %
-     - -2.537, miss
+     - at least -1, at most 1 %
+     - -2.5369, miss
      - -9.192, miss
-     - -5.728, miss
-     - 2.989, miss
+     - -5.7279, miss
+     - 2.9893, miss
    * - kawmon_peak_neg
      - peak_neg_steps
      - neg_hold_shift
-     - -0.25 to 0.25 mV
+     - at least -0.25, at most 0.25 mV
      - 0.0037
      - -0.008
      - -0.0032
@@ -206,19 +209,19 @@ took 870 s of CPU. No deck, cell, sequencer RTL or configuration changed during 
    * - kawmon_buffer
      - buffer
      - buffer_gbw
-     - at least 8 MHz (tt only)
-     - 13.37
-     - 15.73
-     - 11.09
-     - 18.86
+     - at least 8 MHz
+     - 13.3695
+     - 15.733
+     - 11.0936
+     - 18.8567
    * - kawmon_buffer
      - buffer
      - buffer_slew
      - at least 5 V/us
-     - 6.631
-     - 9.731
-     - 6.161
-     - 11.05
+     - 6.6313
+     - 9.73078
+     - 6.16143
+     - 11.0538
    * - kawmon_buffer
      - buffer
      - buffer_settle
@@ -231,38 +234,46 @@ took 870 s of CPU. No deck, cell, sequencer RTL or configuration changed during 
      - stability_buffer
      - buffer_phase_margin
      - at least 45 deg
-     - 83.03
-     - 68.69
-     - 78.02
-     - 71.27
+     - 83.0304
+     - 68.6885
+     - 78.023
+     - 71.2677
    * - kawmon_buffer
      - stability_buffer
      - buffer_gain_margin
      - at least 10 dB
-     - 41.6
+     - 41.6009
      - 38.72
-     - 41.35
-     - 37.67
+     - 41.3538
+     - 37.6725
    * - kawmon_bias
      - startup
      - startup_fast
-     - 0.95 to 1.05
+     - at least 0.95, at most 1.05
      - 1
      - 1
-     - 1
+     - 1.00001
      - 1
    * - kawmon_bias
      - startup
      - startup_slow
-     - 0.95 to 1.05
-     - 1
+     - at least 0.95, at most 1.05
+     - 0.999999
      - 1
      - 1
      - 1
    * - kawmon
      - function
+     - function_typical
+     - at least 4, at most 4
+     - 4
+     - 4
+     - 4
+     - 4
+   * - kawmon
+     - function
      - function_corners
-     - exactly 4
+     - at least 4, at most 4
      - 4
      - 4
      - 4
@@ -270,11 +281,11 @@ took 870 s of CPU. No deck, cell, sequencer RTL or configuration changed during 
    * - kawmon
      - function
      - baseline_function
-     - -40 to 40 mV
-     - 19.1
-     - 48.78, miss
-     - 13.72
-     - 9.721
+     - at least -40, at most 40 mV
+     - 19.0986
+     - 48.7816, miss
+     - 13.7241
+     - 9.7213
 
 Misses
 ------

@@ -31,44 +31,28 @@ BENCHES = [
 
 
 # ROWS
-def read_rows(path, key="spec"):
-    data = tomllib.loads((ROOT / path).read_text())
-    rows = read_rows(data["include"], key) if "include" in data else []
-    return rows + data.get(key, [])
+# signoff sim judges every row that a bench's figures reach and prints one line a row.
+ROW_LINE = re.compile(r"^row (\S+), (met|missed) on the schematic: (\S+)(?: (\S+))? \((.*)\) at (\S+)$")
+
+
+def read_verdicts(text, corner):
+    """Rows from signoff's verdict lines: name -> (value text, limit text, met)."""
+    verdicts = {}
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        match = ROW_LINE.match(line)
+        if not match or match.group(6) != corner:
+            sys.exit(f"unread verdict line at {corner}: {line}")
+        name, state, value, unit, limit, _ = match.groups()
+        verdicts[name] = (value, f"{limit} {unit}" if unit else limit, state == "met")
+    return verdicts
 
 
 def read_benches(path):
-    return read_rows(path, "bench")
-
-
-def corner_rows(rows, bench):
-    """Rows on this bench's figures, keeping a typical-only row only where no other row holds its figure."""
-    chosen = []
-    for row in rows:
-        if not row["figure"].startswith(bench + "."):
-            continue
-        if row.get("stretch") or "samples" in row or "at" in row:
-            continue
-        chosen.append(row)
-    every_corner = {row["figure"] for row in chosen if "corners" not in row}
-    return [row for row in chosen if "corners" not in row or row["figure"] not in every_corner]
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if "unit" in row else ""
-    if "min" in row and "max" in row:
-        if row["min"] == row["max"]:
-            return f"exactly {row['min']:g}{unit}"
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if "min" in row:
-        return f"at least {row['min']:g}{unit}"
-    return f"at most {row['max']:g}{unit}"
-
-
-def meets(row, value):
-    if value != value:
-        return False
-    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+    data = tomllib.loads((ROOT / path).read_text())
+    benches = read_benches(data["include"]) if "include" in data else []
+    return benches + data.get("bench", [])
 
 
 # RUNS
@@ -83,25 +67,10 @@ def simulate(bench, corner):
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
-    figures = read_figures(log.read_text(), bench, corner)
+    verdicts = read_verdicts(log.read_text(), corner)
     print(f"{bench} {corner}: {cpu:.1f} s CPU, exit {process.returncode}, "
-          f"{len(figures)} figures", file=sys.stderr, flush=True)
-    return figures, cpu
-
-
-def read_figures(text, bench, corner):
-    """Figures from signoff's summary line, 'BENCH CORNER: name=value, name=value'."""
-    figures = {}
-    for line in text.splitlines():
-        if not line.startswith(f"{bench} {corner}:"):
-            continue
-        for pair in line.split(":", 1)[1].split(","):
-            name, _, value = pair.strip().partition("=")
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                pass
-    return figures
+          f"{len(verdicts)} rows", file=sys.stderr, flush=True)
+    return verdicts, cpu
 
 
 # RUN NAME
@@ -143,19 +112,6 @@ def run_name():
 
 
 # TABLE
-def cell(row, figures):
-    figure = row["figure"].split(".", 1)[1]
-    if figure not in figures:
-        return "no figure, miss", False
-    value = figures[figure]
-    text = f"{value:.4g}"
-    if "corners" in row:
-        return text, True
-    if meets(row, value):
-        return text, True
-    return f"{text}, miss", False
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
@@ -164,7 +120,6 @@ def main():
     benches = [(block, bench) for block, bench in BENCHES if not args.bench or bench in args.bench]
 
     RUNS.mkdir(parents=True, exist_ok=True)
-    rows = read_rows(CONFIG)
     name = run_name()
     files = used_files(CONFIG, [bench for _, bench in benches])
     state = tree_state(files)
@@ -190,16 +145,16 @@ def main():
 
     misses = []
     for block, bench in benches:
-        for row in corner_rows(rows, bench):
-            entries = [block, bench, row["name"], limit_text(row)]
-            if "corners" in row:
-                entries[3] += " (" + ", ".join(row["corners"]) + " only)"
-            for corner in CROSSINGS:
-                text, met = cell(row, results[(bench, corner)][0])
-                entries.append(text)
+        verdicts = [results[(bench, corner)][0] for corner in CROSSINGS]
+        names = list(dict.fromkeys(row for corner_verdicts in verdicts for row in corner_verdicts))
+        for row in names:
+            limit = next(corner_verdicts[row][1] for corner_verdicts in verdicts if row in corner_verdicts)
+            entries = [block, bench, row, limit]
+            for corner, corner_verdicts in zip(CROSSINGS, verdicts):
+                value, _, met = corner_verdicts.get(row, ("no row", limit, False))
+                entries.append(value if met else f"{value}, miss")
                 if not met:
-                    misses.append(f"- ``{row['name']}`` at {corner}: {text.removesuffix(', miss')} "
-                                  f"against {limit_text(row)}")
+                    misses.append(f"- ``{row}`` at {corner}: {value} against {limit}")
             print("   * - " + "\n     - ".join(entries))
 
     print()
