@@ -13,7 +13,6 @@ Vdd vdd 0 {vdd}
 .include cells/kawmon.sp
 .include benches/kawmon_harness.inc
 .include benches/pad_event.inc
-.include benches/event_grid.inc
 
 * HOST
 * Start edges at about 0.75, 6.75 and 12.75 us: step 2 of arm 2 runs 7.25 to 9.25 us and
@@ -31,14 +30,6 @@ Xevent3 e2 e3 pad_event t0=10.8u amplitude=3.6 rise=333p
 Xevent4 e3 e4 pad_event t0=15.6u amplitude=0.4 rise=333p
 Xevent5 e4 0 pad_event t0=16.8u amplitude=3.6 rise=333p
 Rsrc src pad 50
-
-* TIME GRID
-Xgrid1 grid_top g1 step_grid t0=4.8u grid=50p
-Xgrid2 g1 g2 step_grid t0=8u grid=50p
-Xgrid3 g2 g3 step_grid t0=10.8u grid=50p
-Xgrid4 g3 g4 step_grid t0=15.6u grid=50p
-Xgrid5 g4 0 step_grid t0=16.8u grid=50p
-Rgrid grid_top 0 1k
 
 .control
 set num_threads=1

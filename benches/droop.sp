@@ -13,7 +13,6 @@ Vdd vdd 0 {vdd}
 .include cells/kawmon.sp
 .include benches/kawmon_harness.inc
 .include benches/pad_event.inc
-.include benches/event_grid.inc
 
 * HOST
 * The clock runs only through each arm. A source that keeps toggling would hold the time step
@@ -29,11 +28,6 @@ Vselect select_host 0 PULSE(0 {vdd} 60u 1n 1n 50u 100u)
 Xevent1 src e1 pad_event t0=4.8u amplitude=3.6 rise=333p
 Xevent2 e1 0 pad_event t0=1204.8u amplitude=-3.6 rise=333p
 Rsrc src pad 50
-
-* TIME GRID
-Xgrid1 grid_top g1 step_grid t0=4.8u grid=50p
-Xgrid2 g1 0 step_grid t0=1204.8u grid=50p
-Rgrid grid_top 0 1k
 
 .control
 set num_threads=1

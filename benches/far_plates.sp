@@ -10,7 +10,6 @@ Vdd vdd 0 {vdd}
 .include cells/kawmon.sp
 .include benches/kawmon_harness.inc
 .include benches/pad_event.inc
-.include benches/event_grid.inc
 
 * HOST
 * Arm 1 (4 V range): a -100% event held on hold_neg, then hold_pos is read and a +10% event
@@ -32,14 +31,6 @@ Xevent3 e2 e3 pad_event t0=12.8u amplitude=-16 rise=333p
 Xevent4 e3 e4 pad_event t0=18.8u amplitude=32 rise=66p
 Xevent5 e4 0 pad_event t0=24.8u amplitude=-32 rise=333p
 Rsrc src pad 50
-
-* TIME GRID
-Xgrid1 grid_top g1 step_grid t0=4.8u grid=50p
-Xgrid2 g1 g2 step_grid t0=7u grid=50p
-Xgrid3 g2 g3 step_grid t0=12.8u grid=50p
-Xgrid4 g3 g4 step_grid t0=18.8u grid=50p
-Xgrid5 g4 0 step_grid t0=24.8u grid=50p
-Rgrid grid_top 0 1k
 
 .control
 set num_threads=1

@@ -16,9 +16,3 @@ Xevent3 e2 e3 pad_event t0={sequence_start+16.8u} amplitude=8 rise=333p
 Xevent4 e3 0 pad_event t0={sequence_start+22.8u} amplitude=-8 rise=333p
 Rsrc src pad 50
 
-* TIME GRID
-Xgrid1 grid_top g1 step_grid t0={sequence_start+4.8u} grid=50p
-Xgrid2 g1 g2 step_grid t0={sequence_start+10.8u} grid=50p
-Xgrid3 g2 g3 step_grid t0={sequence_start+16.8u} grid=50p
-Xgrid4 g3 0 step_grid t0={sequence_start+22.8u} grid=50p
-Rgrid grid_top 0 1k

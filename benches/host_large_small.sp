@@ -10,7 +10,6 @@ Vdd vdd 0 {vdd}
 .include cells/kawmon.sp
 .include benches/kawmon_harness.inc
 .include benches/pad_event.inc
-.include benches/event_grid.inc
 
 * HOST
 * Arms at 0.5 us (4 V range), 10.5 us (16 V range) and 20.5 us (4 V range again, so the far plates
@@ -36,21 +35,6 @@ Xevent10 e9 e10 pad_event t0=26u amplitude=0.4 rise=333p
 Xevent11 e10 e11 pad_event t0=27.8u amplitude=-4 rise=333p
 Xevent12 e11 0 pad_event t0=29u amplitude=-0.4 rise=333p
 Rsrc src pad 50
-
-* TIME GRID
-Xgrid1 grid_top g1 step_grid t0=4.8u grid=50p
-Xgrid2 g1 g2 step_grid t0=6u grid=50p
-Xgrid3 g2 g3 step_grid t0=7.8u grid=50p
-Xgrid4 g3 g4 step_grid t0=9u grid=50p
-Xgrid5 g4 g5 step_grid t0=14.8u grid=50p
-Xgrid6 g5 g6 step_grid t0=16u grid=50p
-Xgrid7 g6 g7 step_grid t0=17.8u grid=50p
-Xgrid8 g7 g8 step_grid t0=19u grid=50p
-Xgrid9 g8 g9 step_grid t0=24.8u grid=50p
-Xgrid10 g9 g10 step_grid t0=26u grid=50p
-Xgrid11 g10 g11 step_grid t0=27.8u grid=50p
-Xgrid12 g11 0 step_grid t0=29u grid=50p
-Rgrid grid_top 0 1k
 
 .control
 set num_threads=1

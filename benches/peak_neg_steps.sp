@@ -6,7 +6,6 @@
 .include cells/kawmon_buffer.sp
 .include cells/kawmon_bias.sp
 .include benches/pad_event.inc
-.include benches/event_grid.inc
 
 * The step limit outside the events is 2n: 4 ns moved the 10% points by 30 points, 1 ns by under 0.02.
 

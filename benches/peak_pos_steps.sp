@@ -6,7 +6,6 @@
 .include cells/kawmon_buffer.sp
 .include cells/kawmon_bias.sp
 .include benches/pad_event.inc
-.include benches/event_grid.inc
 
 * The step limit outside the events is 4n: halving it to 2 ns moves no figure by more than 0.01 points.
 

@@ -25,25 +25,17 @@ Rselect select_drv select 1k
 
 * PAD EVENTS
 * 10, 30, 50, 70, 90 and 100% of the 4 V range. The decaying shape is the second run of the deck.
-Xevent1 src e1 pad_event t0=3.9u amplitude={polarity*0.4} rise={rise} decaying={decaying}
-Xevent2 e1 e2 pad_event t0=9.4u amplitude={polarity*1.2} rise={rise} decaying={decaying}
-Xevent3 e2 e3 pad_event t0=14.9u amplitude={polarity*2.0} rise={rise} decaying={decaying}
-Xevent4 e3 e4 pad_event t0=20.4u amplitude={polarity*2.8} rise={rise} decaying={decaying}
-Xevent5 e4 e5 pad_event t0=25.9u amplitude={polarity*3.6} rise={rise} decaying={decaying}
-Xevent6 e5 0 pad_event t0=31.4u amplitude={polarity*4.0} rise={rise} decaying={decaying}
+Xevent1 src e1 pad_event t0=3.9u amplitude={polarity*0.4} rise={rise} decaying={decaying} grid={grid}
+Xevent2 e1 e2 pad_event t0=9.4u amplitude={polarity*1.2} rise={rise} decaying={decaying} grid={grid}
+Xevent3 e2 e3 pad_event t0=14.9u amplitude={polarity*2.0} rise={rise} decaying={decaying} grid={grid}
+Xevent4 e3 e4 pad_event t0=20.4u amplitude={polarity*2.8} rise={rise} decaying={decaying} grid={grid}
+Xevent5 e4 e5 pad_event t0=25.9u amplitude={polarity*3.6} rise={rise} decaying={decaying} grid={grid}
+Xevent6 e5 0 pad_event t0=31.4u amplitude={polarity*4.0} rise={rise} decaying={decaying} grid={grid}
 Rsrc src pad {source_resistance}
 
-* TIME GRID
-* Steps of grid/2 over the first 4 ns of each event and of 4*grid up to 30 ns, where the detector
-* acquires. Elsewhere the deck's max_step applies.
+* STEP LIMIT
+* Each pad event forces its own small steps. Elsewhere the deck's max_step applies.
 .csparam max_step={max_step}
-Xgrid1 grid_top g1 step_grid t0=3.9u grid={grid}
-Xgrid2 g1 g2 step_grid t0=9.4u grid={grid}
-Xgrid3 g2 g3 step_grid t0=14.9u grid={grid}
-Xgrid4 g3 g4 step_grid t0=20.4u grid={grid}
-Xgrid5 g4 g5 step_grid t0=25.9u grid={grid}
-Xgrid6 g5 0 step_grid t0=31.4u grid={grid}
-Rgrid grid_top 0 1k
 
 * FRONT END AND LOADS
 Xdivider pad store vrest reset_store preset range vdd 0 kawmon_divider

@@ -14,7 +14,6 @@ Vdd vdd 0 PWL(0 0 10u {vdd})
 .include cells/kawmon.sp
 .include benches/kawmon_harness.inc
 .include benches/pad_event.inc
-.include benches/event_grid.inc
 .include benches/function_events.inc
 
 * RESET

@@ -17,7 +17,6 @@ Bburst vdd vdd_base V = (v(square) - 50m) * v(burst_gate)
 .include cells/kawmon.sp
 .include benches/kawmon_harness.inc
 .include benches/pad_event.inc
-.include benches/event_grid.inc
 
 * HOST
 * The clock runs only through each arm.
@@ -32,11 +31,6 @@ Vselect select_host 0 PWL(0 0 14.2u 0 14.201u {vdd})
 Xevent1 src e1 pad_event t0=4.8u amplitude={0.9*full_scale} rise=333p
 Xevent2 e1 0 pad_event t0=18.8u amplitude={-0.9*full_scale} rise=333p
 Rsrc src pad 50
-
-* TIME GRID
-Xgrid1 grid_top g1 step_grid t0=4.8u grid=50p
-Xgrid2 g1 0 step_grid t0=18.8u grid=50p
-Rgrid grid_top 0 1k
 
 .control
 set num_threads=1

@@ -11,7 +11,6 @@ Vdd vdd 0 {vdd}
 .include cells/kawmon.sp
 .include benches/kawmon_harness.inc
 .include benches/pad_event.inc
-.include benches/event_grid.inc
 .include benches/transfer_events.inc
 
 .control

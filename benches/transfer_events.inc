@@ -10,31 +10,17 @@ Vrange range_host 0 {range_level*vdd}
 Vselect select_host 0 PULSE(0 {vdd} 6.2u 1n 1n 6u 12u)
 
 * PAD GENERATOR
-Xevent01 src e01 pad_event t0=4.8u amplitude={0.1*full_scale} rise={rise} decaying={decaying}
-Xevent02 e01 e02 pad_event t0=10.8u amplitude={-0.1*full_scale} rise={rise} decaying={decaying}
-Xevent03 e02 e03 pad_event t0=16.8u amplitude={0.3*full_scale} rise={rise} decaying={decaying}
-Xevent04 e03 e04 pad_event t0=22.8u amplitude={-0.3*full_scale} rise={rise} decaying={decaying}
-Xevent05 e04 e05 pad_event t0=28.8u amplitude={0.5*full_scale} rise={rise} decaying={decaying}
-Xevent06 e05 e06 pad_event t0=34.8u amplitude={-0.5*full_scale} rise={rise} decaying={decaying}
-Xevent07 e06 e07 pad_event t0=40.8u amplitude={0.7*full_scale} rise={rise} decaying={decaying}
-Xevent08 e07 e08 pad_event t0=46.8u amplitude={-0.7*full_scale} rise={rise} decaying={decaying}
-Xevent09 e08 e09 pad_event t0=52.8u amplitude={0.9*full_scale} rise={rise} decaying={decaying}
-Xevent10 e09 e10 pad_event t0=58.8u amplitude={-0.9*full_scale} rise={rise} decaying={decaying}
-Xevent11 e10 e11 pad_event t0=64.8u amplitude={1.0*full_scale} rise={rise} decaying={decaying}
-Xevent12 e11 0 pad_event t0=70.8u amplitude={-1.0*full_scale} rise={rise} decaying={decaying}
+Xevent01 src e01 pad_event t0=4.8u amplitude={0.1*full_scale} rise={rise} decaying={decaying} grid={grid}
+Xevent02 e01 e02 pad_event t0=10.8u amplitude={-0.1*full_scale} rise={rise} decaying={decaying} grid={grid}
+Xevent03 e02 e03 pad_event t0=16.8u amplitude={0.3*full_scale} rise={rise} decaying={decaying} grid={grid}
+Xevent04 e03 e04 pad_event t0=22.8u amplitude={-0.3*full_scale} rise={rise} decaying={decaying} grid={grid}
+Xevent05 e04 e05 pad_event t0=28.8u amplitude={0.5*full_scale} rise={rise} decaying={decaying} grid={grid}
+Xevent06 e05 e06 pad_event t0=34.8u amplitude={-0.5*full_scale} rise={rise} decaying={decaying} grid={grid}
+Xevent07 e06 e07 pad_event t0=40.8u amplitude={0.7*full_scale} rise={rise} decaying={decaying} grid={grid}
+Xevent08 e07 e08 pad_event t0=46.8u amplitude={-0.7*full_scale} rise={rise} decaying={decaying} grid={grid}
+Xevent09 e08 e09 pad_event t0=52.8u amplitude={0.9*full_scale} rise={rise} decaying={decaying} grid={grid}
+Xevent10 e09 e10 pad_event t0=58.8u amplitude={-0.9*full_scale} rise={rise} decaying={decaying} grid={grid}
+Xevent11 e10 e11 pad_event t0=64.8u amplitude={1.0*full_scale} rise={rise} decaying={decaying} grid={grid}
+Xevent12 e11 0 pad_event t0=70.8u amplitude={-1.0*full_scale} rise={rise} decaying={decaying} grid={grid}
 Rsrc src pad {source_resistance}
 
-* TIME GRID
-Xgrid01 grid_top g01 step_grid t0=4.8u grid={grid}
-Xgrid02 g01 g02 step_grid t0=10.8u grid={grid}
-Xgrid03 g02 g03 step_grid t0=16.8u grid={grid}
-Xgrid04 g03 g04 step_grid t0=22.8u grid={grid}
-Xgrid05 g04 g05 step_grid t0=28.8u grid={grid}
-Xgrid06 g05 g06 step_grid t0=34.8u grid={grid}
-Xgrid07 g06 g07 step_grid t0=40.8u grid={grid}
-Xgrid08 g07 g08 step_grid t0=46.8u grid={grid}
-Xgrid09 g08 g09 step_grid t0=52.8u grid={grid}
-Xgrid10 g09 g10 step_grid t0=58.8u grid={grid}
-Xgrid11 g10 g11 step_grid t0=64.8u grid={grid}
-Xgrid12 g11 0 step_grid t0=70.8u grid={grid}
-Rgrid grid_top 0 1k

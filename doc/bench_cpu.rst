@@ -9,7 +9,7 @@ printed by ``python3 scripts/bench_cpu.py`` and are set here as a table. Block b
 budget in the plan.
 
 Every whole-circuit bench forces steps of 25 ps over the first 4 ns of each event and of 200 ps up
-to 30 ns (``benches/event_grid.inc``), with a 20 ns limit elsewhere. That grid took a transfer
+to 30 ns (a loop of pulse sources in each ``pad_event``), with a 20 ns limit elsewhere. That grid took a transfer
 bench from about 17 s to about 80 s. The step benches keep their own limits of 4 ns (positive)
 and 2 ns (negative) outside the same grid.
 

@@ -1157,14 +1157,18 @@ Time grid in the whole-circuit benches
 --------------------------------------
 
 The whole-circuit benches ran with a 20 ns step limit, which moved the detectors' figures by up
-to 3 points against a 0.1 ns limit. Each event of every whole-circuit bench now has a chain of
-pulse sources (``benches/event_grid.inc``) whose corners force steps of 25 ps over its first 4 ns
-and of 200 ps up to 30 ns, where the detectors acquire. The 20 ns limit still applies elsewhere. A
-transfer bench then takes about 90 s of CPU at tt against 17 s before, within the budget of 120 s.
+to 3 points against a 0.1 ns limit. Each event of every whole-circuit bench now carries a loop of
+two pulse sources (in ``pad_event``, ``benches/pad_event.inc``) whose corners force steps of 25 ps
+over its first 4 ns and of 200 ps up to 30 ns, where the detectors acquire. The 20 ns limit still
+applies elsewhere. A transfer bench then takes 77 to 82 s of CPU at tt against 17 s before, within
+the budget of 120 s (``doc/bench_cpu.rst``).
 On the 4 V rect333 bench at tt the positive slope went from +2.74% to +1.93% with the grid, and a
 grid of 25 ps with a 2 ns limit gave +1.94% (``signoff sim`` of four copies of the deck, before the
 divider fix). ``doc/bench_cpu.rst`` gives every transfer bench at the bench's step and at half of
-it.
+it. The grid first stood in each deck as a chain beside its events, and it now sits inside
+``pad_event``, so no event can go without it. The move left ``transfer_4v_rect333`` and
+``peak_neg_steps`` at tt within 0.0002 points of the run at d255634, and ``far_plates`` within
+0.05 points.
 
 Far-plate bench after a negative event
 --------------------------------------
