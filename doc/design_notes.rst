@@ -1168,7 +1168,8 @@ divider fix). ``doc/bench_cpu.rst`` gives every transfer bench at the bench's st
 it. The grid first stood in each deck as a chain beside its events, and it now sits inside
 ``pad_event``, so no event can go without it. The move left ``transfer_4v_rect333`` and
 ``peak_neg_steps`` at tt within 0.0002 points of the run at d255634, and ``far_plates`` within
-0.05 points.
+0.05 points. The whole ``signoff run`` at dbaf45d moved no figure by more than 0.13 points
+(``pos_held_step`` at tt, -19.25% to -19.12%), and every row kept its verdict.
 
 Far-plate bench after a negative event
 --------------------------------------
