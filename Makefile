@@ -4,9 +4,9 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv rtl rtl-bench loopbreak tables function crossings test signoff check plots bench-cpu clean
+.PHONY: all venv rtl rtl-bench loopbreak layout layout-png tables function crossings test signoff check plots bench-cpu clean
 
-all: venv rtl loopbreak
+all: venv rtl layout
 
 # PYTHON ENVIRONMENT
 # The kawmon package runs from the project root, where signoff starts its post scripts.
@@ -25,13 +25,29 @@ build/rtl/kawmon_seq.vvp: rtl/kawmon_seq.sv rtl/kawmon_seq_cosim.sv
 rtl: build/rtl/kawmon_seq.vvp
 
 # BROKEN-LOOP DETECTOR COPIES
-# The stability benches break each detector's loop at the gate of xpair_hold.
+# For running a stability deck by hand. Under signoff, scripts/stability_bench.py breaks the loop
+# in the netlist that signoff supplies.
 LOOPBREAK := $(patsubst cells/%.sp,build/loopbreak/%_loopbreak.sp,cells/kawmon_peak_pos.sp cells/kawmon_peak_neg.sp)
 
 build/loopbreak/%_loopbreak.sp: cells/%.sp scripts/loop_break.py
 	$(PYTHON_BASE) scripts/loop_break.py $< $@
 
 loopbreak: $(LOOPBREAK)
+
+# FRONT-END LAYOUT
+# The GDS is built here and never committed.
+LAYOUT_CELLS := kawmon_divider kawmon_peak_pos kawmon_peak_neg
+GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+$(GDS) &: layout/kawmon_front.py $(PYTHON)
+	$(PYTHON) layout/kawmon_front.py build/gds
+
+layout: $(GDS)
+
+# Pictures for doc/ and the README, drawn with the klayout module.
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds doc $(LAYOUT_CELLS)
 
 # SEQUENCER TESTBENCH
 # signoff runs this in its own run folder, passed as RTL_BENCH_DIR.

@@ -2,6 +2,8 @@ kawmon positive detector loop stability
 .param polarity=1 select_level=0
 .param hold_cap=0.3p  $ capacitor, wiring, buffer gate and the detector's own devices at tt, sets itrack
 
+* Under signoff, scripts/stability_bench.py swaps these includes for the corner's netlist,
+* extracted where drawn, and a loop-broken copy of the detector made from it.
 .include cells/kawmon_divider.sp
 .include cells/kawmon_buffer.sp
 .include cells/kawmon_bias.sp

@@ -20,13 +20,9 @@ XCS42 store sense3 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XCS43 store sense3 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XCS44 store sense3 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 
-* bottom-plate and routing estimate per inner node, until extracted
-CPsense1 sense1 vss 16f
-CPsense2 sense2 vss 16f
-CPsense3 sense3 vss 16f
-
 * 4 V ARRAY
-* 13 unit cells plus a trim cell give 16:1 with the floating 16 V array and store wiring counted.
+* 13 unit cells plus two trim halves give 16:1 with the floating 16 V array and the extracted
+* plate fringe and wiring counted.
 XC4V01 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC4V02 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC4V03 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
@@ -40,10 +36,11 @@ XC4V10 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC4V11 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC4V12 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC4V13 store vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC4VTRIM store vss sky130_fd_pr__cap_mim_m3_1 W=5.52 L=5.52
+XC4VTRIM1 store vss sky130_fd_pr__cap_mim_m3_1 W=5.35 L=5.35
+XC4VTRIM2 store vss sky130_fd_pr__cap_mim_m3_1 W=5.35 L=5.35
 
 * 16 V ARRAY
-* 46 unit cells plus a trim cell take store to 64:1 when the far plates are grounded.
+* 46 unit cells plus two trim halves take store to 64:1 when the far plates are grounded.
 XC16V01 store far sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC16V02 store far sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC16V03 store far sky130_fd_pr__cap_mim_m3_1 W=11 L=11
@@ -90,8 +87,8 @@ XC16V43 store far sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC16V44 store far sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC16V45 store far sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC16V46 store far sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC16VTRIM store far sky130_fd_pr__cap_mim_m3_1 W=10.13 L=10.13
-CPfar far vss 175f  $ 47 bottom plates and routing, estimate until extracted
+XC16VTRIM1 store far sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+XC16VTRIM2 store far sky130_fd_pr__cap_mim_m3_1 W=9 L=9
 
 * RANGE T-SWITCH
 * In the 4 V range the middle node stays on vrest, so the off devices next to the far plates

@@ -39,13 +39,27 @@ xstage drive ota vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 
 * current. Above it the branch is resistive and lowers the drive gain where the drive pole is close.
 * The capacitor alone, with ota diode-loaded, multiplies into a pole at ota and left 22 to 30 degrees.
 xcmiller ota miller sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16  $ 20 fF
-xrmiller miller drive vss sky130_fd_pr__res_high_po w=0.35 l=200  $ about 200 kohm
+* Both resistors are drawn as bodies in series, each shortened for the head the kit's model adds
+* to every body, so that each chain keeps the resistance of one long body.
+xrmiller1 miller rmiller1 vss sky130_fd_pr__res_high_po_0p35 l=24.15  $ about 200 kohm in all
+xrmiller2 rmiller1 rmiller2 vss sky130_fd_pr__res_high_po_0p35 l=24.15
+xrmiller3 rmiller2 rmiller3 vss sky130_fd_pr__res_high_po_0p35 l=24.15
+xrmiller4 rmiller3 rmiller4 vss sky130_fd_pr__res_high_po_0p35 l=24.15
+xrmiller5 rmiller4 rmiller5 vss sky130_fd_pr__res_high_po_0p35 l=24.15
+xrmiller6 rmiller5 rmiller6 vss sky130_fd_pr__res_high_po_0p35 l=24.15
+xrmiller7 rmiller6 rmiller7 vss sky130_fd_pr__res_high_po_0p35 l=24.15
+xrmiller8 rmiller7 drive vss sky130_fd_pr__res_high_po_0p35 l=24.15
 
 * DRIVE NODE
 * The diode stack copies the pass pair, so the pass current is a mirror of the diode current once on.
 xdiode_top drive drive diode_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ M = 2, for 36 uA at ss_cold
 xdiode_bottom diode_mid drive vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ matches xdiode_top
-xrdrive drive vss vss sky130_fd_pr__res_high_po w=0.35 l=72  $ about 72 kohm, defined conductance of drive
+xrdrive1 drive rdrive1 vss sky130_fd_pr__res_high_po_0p35 l=11.19  $ about 72 kohm in all, defined conductance of drive
+xrdrive2 rdrive1 rdrive2 vss sky130_fd_pr__res_high_po_0p35 l=11.19
+xrdrive3 rdrive2 rdrive3 vss sky130_fd_pr__res_high_po_0p35 l=11.19
+xrdrive4 rdrive3 rdrive4 vss sky130_fd_pr__res_high_po_0p35 l=11.19
+xrdrive5 rdrive4 rdrive5 vss sky130_fd_pr__res_high_po_0p35 l=11.19
+xrdrive6 rdrive5 vss vss sky130_fd_pr__res_high_po_0p35 l=11.19
 
 * PASS PAIR
 * The shunt is a constant current of about 0.1 to 0.5 uA into the middle node. It ends every
@@ -69,8 +83,5 @@ xkick hold kick sky130_fd_pr__cap_mim_m3_1 w=2 l=1.6  $ 6.4 fF, about 40 mV at 1
 
 * HOLD
 xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  $ 0.25 pF
-chold_wire hold vss 5f  $ estimated wire load
-cota_wire ota vss 3f  $ estimated wire load
-cdrive_wire drive vss 3f  $ estimated wire load
 
 .ends kawmon_peak_neg

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Write a copy of a peak detector cell with its loop broken at the gate of xpair_hold."""
+"""Write a copy of a peak detector cell with its loop broken at the gate of xpair_hold.
+
+The feedback device is found by name in the schematic, and in an extracted netlist, whose devices
+are renumbered, as the nfet_01v8_lvt with its gate on hold and a source or drain on tail.
+"""
 import argparse
 import re
 import sys
@@ -11,6 +15,16 @@ BREAK_NET = "feedback"
 
 # xpair_hold, or repeated instances of it (xpair_hold2, xpair_hold_2)
 FEEDBACK_DEVICE = re.compile(r"^xpair_hold(_?\d+)?$", re.IGNORECASE)
+FEEDBACK_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def is_feedback(tokens):
+    """xpair_hold by name, or by its nets: drain gate source body model."""
+    if FEEDBACK_DEVICE.match(tokens[0]):
+        return True
+    return (len(tokens) >= 6 and tokens[0][0].lower() == "x"
+            and tokens[5].lower() == FEEDBACK_MODEL and tokens[2].lower() == "hold"
+            and "tail" in (tokens[1].lower(), tokens[3].lower()))
 
 
 def logical_lines(text):
@@ -32,17 +46,29 @@ def split_statement(group):
     return join_statement(group).split("$", 1)[0].split()
 
 
-def break_loop(text, source_name):
+def break_loop(text, source_name, subckt=None):
+    """The lines of the copy. With subckt, only that cell of a netlist of several is copied."""
     groups = logical_lines(text)
+    names = [split_statement(group)[1] for group in groups
+             if split_statement(group) and split_statement(group)[0].lower() == ".subckt"]
+    if not names:
+        raise ValueError(f"{source_name}: no .subckt")
+    only = subckt is not None
+    if subckt is None:
+        subckt = names[0]
+    elif subckt not in names:
+        raise ValueError(f"{source_name}: no .subckt {subckt}")
+
     nets = set()
-    subckt = None
+    inside = False
     for group in groups:
         tokens = split_statement(group)
-        if tokens and tokens[0].lower() == ".subckt" and subckt is None:
-            subckt = tokens[1]
-        nets.update(token.lower() for token in tokens if "=" not in token)
-    if subckt is None:
-        raise ValueError(f"{source_name}: no .subckt")
+        if tokens and tokens[0].lower() == ".subckt":
+            inside = tokens[1] == subckt
+        if inside:
+            nets.update(token.lower() for token in tokens if "=" not in token)
+        if tokens and tokens[0].lower() == ".ends":
+            inside = False
     if BREAK_NET in nets:
         raise ValueError(f"{source_name}: net {BREAK_NET} already exists")
 
@@ -61,7 +87,7 @@ def break_loop(text, source_name):
             inside = False
             output.append(f".ends {subckt}{SUFFIX}")
             continue
-        if inside and tokens and FEEDBACK_DEVICE.match(tokens[0]):
+        if inside and tokens and is_feedback(tokens):
             # instance: name drain gate source body model parameters
             if len(tokens) < 6 or tokens[2].lower() != "hold":
                 raise ValueError(f"{source_name}: {tokens[0]} does not have its gate on hold")
@@ -73,7 +99,8 @@ def break_loop(text, source_name):
             output.append(" ".join(tokens) + comment)
             broken += 1
             continue
-        output.extend(group)
+        if inside or not only:
+            output.extend(group)
     if broken == 0:
         raise ValueError(f"{source_name}: no xpair_hold instance in {subckt}")
     return output
