@@ -219,8 +219,11 @@ and the detector's own devices, measured at tt with the detector in reset. A cel
 its hold must change it too.
 
 The loop is broken at the gate of xpair_hold in a copy of the cell that
-``scripts/loop_break.py`` writes into ``build/loopbreak/`` (``make loopbreak``, part of
-``make all``). The copy is rebuilt from the cell, so the benches follow the design. A source in series with the gate (DC 0) keeps the
+``scripts/loop_break.py`` writes. Since the front end is drawn, signoff runs both stability
+benches as commands (``scripts/stability_bench.py``), which break the loop in the netlist that
+signoff supplies for the corner, the extracted one, where the feedback device is found by its
+nets (the nfet_01v8_lvt with its gate on hold and a source or drain on tail). ``make loopbreak``
+still writes the schematic copy for running a deck by hand. A source in series with the gate (DC 0) keeps the
 closed-loop operating point. We first took T from that voltage injection alone, but the gate is
 not small against the hold. It is 19 fF in the positive detector and 6 fF in the negative one,
 against about 0.3 pF. Compared with the combined voltage and current injection, the voltage run
@@ -1195,3 +1198,30 @@ and that the run reached its last window, and end with ``quit 1`` otherwise, whi
 The check was tried on a copy of ``host_large_small`` stopped at 5 us, which signoff failed with
 the deck's message. ``detectors`` and ``divider_ratio`` now check that the run reached its end,
 and ``buffer``, ``startup`` and ``supply_current`` have checks of their own on what they print.
+
+Divider trims on the extracted ratio
+------------------------------------
+
+The first drawn divider read +1.68% (4 V) and +1.22% (16 V) at tt, extracted (``signoff run
+signoff/kawmon_divider.toml``). Magic's extraction gives every unit about 11 fF of fringe
+between its met4 top plate and its met3 bottom plate, 4.5 to 5% of the unit, on the sense
+elements as on the arrays. The sense stack's inner nodes carry 20 to 24 fF to vss, against the
+16 fF of the schematic's estimate. Centring the 16 V range on one trim would have needed a 12.8 um
+cell, larger than a unit site. Each trim is now two halves on opposite sides of the centre: two
+5.35 um cells on store to vss (the two sites next to the centre) and two 9.0 um cells on store to
+far (two of the inner dummy sites). The sizes came from ngspice runs of the bench's own deck on
+copies of the extracted netlist with the trims changed, and were then drawn and extracted.
+``divider_ratio`` on the drawn cell reads -0.02%, +0.95% and -1.15% (4 V) and 0.00%, +0.35% and
+-0.42% (16 V) at tt, ss_cold and ff_hot (``signoff sim signoff/kawmon_divider.toml``).
+
+Series resistor bodies
+----------------------
+
+The detectors' long resistors are drawn as several bodies in series. The kit's model of
+res_high_po adds a head resistor (345.8 ohm um over the effective width plus 0.156 um) and 0.247
+um of body to every device, so eight bodies of l/8 come out about 6% above one body of length l
+(105 kohm becomes about 112 kohm). The bodies were first drawn shorter to make up for it, and
+then LVS failed, because it compares the summed length of series resistors with the
+schematic's. The schematics now list the same bodies as the drawing, each of the shortened
+length that ``body_length`` in ``layout/kawmon_front.py`` gives, so the schematic, the drawing
+and the extraction all carry the designed resistance at the nominal corner.

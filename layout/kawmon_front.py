@@ -748,9 +748,9 @@ M2 = 0.2               # met2 riser width
 # ROWS AND CHANNEL
 Y_NFET = 0.8           # nfet diffusion bottom
 TRACK_Y = {            # one track each, bottom up; the cluster's nets meet it at these heights
-    "hold": 5.0, "tail": 5.5, "nbias": 6.0, "stop_low": 6.5, "kick_b": 7.0, "reset_on": 7.5,
-    "stop_on": 8.0, "cmp_out": 8.6, "cmp_tail": 9.05, "vrest": 9.6, "middle": 10.15,
-    "cmp_mirror": 10.65, "vdd": 11.15, "reset_b": 11.65, "kick": 12.15, "reset": 12.65,
+    "hold": 5.0, "tail": 5.5, "nbias": 6.0, "vrest": 6.5, "reset_b": 7.0,
+    "kick_b": 7.5, "reset_on": 8.0, "kick": 8.5, "reset": 9.0,
+    "cmp_tail": 9.05, "middle": 10.0,
 }
 Y_PFET = 14.35         # pfet diffusion bottom
 P_TALL = 1.0           # tallest pfet in the row
@@ -1144,8 +1144,19 @@ def cluster(d, f, x_res):
     for x in (cmp["sd"][0], cmp["sd"][2]):
         d.vwire("met1", x, track_y("cmp_tail"), T0 - 1.3, WIRE)
         f.reach("cmp_tail", x)
-    f.pin("cmp_out", cmp["sd"][1], T0 - 1.3)
-    f.pin("vrest", shunt["sd"][0], T0 - 1.05)
+    # cmp_out leaves upwards, for the stop group's met4
+    out_xy = (cmp["sd"][1], T0 - 1.3)
+    via1_narrow(d, *out_xy)
+    via2(d, *out_xy)
+    # vrest steps right over the pair's dummy before it drops, clear of the tail risers and of
+    # the dummy's vss metal
+    vx, vy = shunt["sd"][0], T0 - 1.05
+    jx, jy = vx + 2.55, Y_PAIR + 1.75
+    via1_narrow(d, vx, vy)
+    d.vwire("met2", vx, jy, vy, M2)
+    via1_narrow(d, vx, jy)
+    d.hwire("met1", vx - 0.13, jx + 0.13, jy, WIRE)
+    f.pin("vrest", jx, jy)
     f.reach("middle", shunt["sd"][1])
 
     # N-TAP RING
@@ -1207,7 +1218,181 @@ def cluster(d, f, x_res):
     d.rect("psdm", q0 - 0.35, Y_LOAD - 0.125, q0, Y_LOAD + 2.125)
     d.rect("psdm", q0 + 2.85, Y_LOAD - 0.125, q0 + 3.2, Y_LOAD + 2.125)
 
-    return {"core": x_reset_b + 1.0, "ring_r": ring_r, "y_vdd": y_vdd, "x_left": q0 - 1.9}
+    return {"core": x_reset_b + 1.0, "ring_r": ring_r, "y_vdd": y_vdd, "x_left": q0 - 1.9,
+            "cmp_out": out_xy}
+
+
+# STOP GROUP
+# The stop comparator and the stop switch sit in one block above the tail, right of the cluster,
+# nfets in one row with their pfets over them. stop_on is one li link from the nfet's drain to
+# the pfet's drain, with the switch's gate contact on it.
+Y_GN = 8.9             # nfet diffusion bottom
+Y_GP = 10.62           # pfet diffusion bottom
+Y_GPTAP = 7.6          # substrate strip under the nbias bar
+Y_GNTAP = 11.95        # n-tap strip over the pfet gates
+
+
+def chain(d, x, y, kind, w, lengths, metal, lvt=False):
+    """Fingers of several lengths on one diffusion, strips between them, gates drawn without a bar.
+
+    metal[i] gives strip i its met1; every strip keeps its li. Returns the strip centres and the
+    x span of each gate.
+    """
+    sd, gates = [], []
+    cur = x
+    for i in range(len(lengths) + 1):
+        sd.append(cur + SD / 2)
+        cur += SD
+        if i < len(lengths):
+            gates.append((cur, cur + lengths[i]))
+            cur += lengths[i]
+    d.rect("diff", x, y, cur, y + w)
+    imp = "nsdm" if kind == "n" else "psdm"
+    d.rect(imp, x - 0.125, y - 0.125, cur + 0.125, y + w + 0.125)
+    if kind == "p":
+        d.rect("nwell", x - 0.18, y - 0.18, cur + 0.18, y + w + 0.18)
+    if lvt:
+        d.rect("lvtn", x + SD - 0.18, y - 0.18, cur - SD + 0.18, y + w + 0.18)
+    cy = y + w / 2
+    for cx, m in zip(sd, metal):
+        d.rect("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        d.rect("li", cx - 0.085, cy - 0.165, cx + 0.085, cy + 0.165)
+        if m:
+            d.rect("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+            d.rect("met1", cx - 0.115, cy - 0.2, cx + 0.115, cy + 0.2)
+    for g0, g1 in gates:
+        d.rect("poly", g0, y - 0.13, g1, y + w + 0.13)
+    return sd, gates
+
+
+def stop_group(d, f, x0, out_xy):
+    """Comparator, stop switch and the middle node's sinks from x0, with the comparator's mirror
+    and the stop pfet over them. Returns the block's right edge and its substrate strip."""
+    yn, yp, w = Y_GN, Y_GP, 0.42
+    top_n, top_p = yn + w, yp + w
+    bar_lo = (yn - 0.7, yn - 0.35)       # nbias and vrest bars, clear of the switch's end cap
+    bar_hi_n = (top_n + 0.2, top_n + 0.55)
+    bar_hi_p = (top_p + 0.2, top_p + 0.55)
+    yc_lo = sum(bar_lo) / 2
+    yc_hi_n = sum(bar_hi_n) / 2
+    yc_hi_p = sum(bar_hi_p) / 2
+    y_mid = track_y("middle")
+
+    # NFET ROW
+    # cmp tail | cmp middle | guard | sink, stop sink, switch | stop n
+    tail_sd, tail_g = chain(d, x0, yn, "n", w, [2.0], [False, True])
+    cm_x = x0 + SD + 2.0 + SD + 0.28
+    cm_sd, cm_g = chain(d, cm_x, yn, "n", w, [0.35], [False, False], lvt=True)
+    gd_x = cm_x + SD + 0.35 + SD + 0.27
+    gd_sd, gd_g = chain(d, gd_x, yn, "n", w, [0.5], [False, True], lvt=True)
+    sw_x = gd_x + SD + 0.5 + SD + 0.27
+    sw_sd, sw_g = chain(d, sw_x, yn, "n", w, [1.0, 0.5, 0.15], [True, False, False, True])
+    st_x = sw_x + 4 * SD + 1.65 + 0.27
+    st_sd, st_g = chain(d, st_x, yn, "n", w, [4.0], [False, False])
+    right = st_x + 2 * SD + 4.0
+    d.rect("nsdm", x0 - 0.125, yn - 0.125, right + 0.125, yn + w + 0.125)
+
+    # gate bars under the row: nbias on the tail and on the sinks, vrest on the guard
+    for g0, g1 in tail_g:
+        d.rect("poly", g0, bar_lo[0], g1, yn - 0.13)
+    d.rect("poly", tail_g[0][0], bar_lo[0], tail_g[0][1], bar_lo[1])
+    poly_contact(d, sum(tail_g[0]) / 2, yc_lo)
+    f.pin("nbias", sum(tail_g[0]) / 2, yc_lo)
+    d.rect("poly", gd_g[0][0], bar_lo[0], gd_g[0][1], yn - 0.13)
+    d.rect("poly", gd_g[0][0], bar_lo[0], gd_g[0][1], bar_lo[1])
+    poly_contact(d, sum(gd_g[0]) / 2, yc_lo)
+    f.pin("vrest", sum(gd_g[0]) / 2, yc_lo)
+    for g0, g1 in (sw_g[0], sw_g[1], st_g[0]):
+        d.rect("poly", g0, bar_lo[0], g1, yn - 0.13)
+    d.rect("poly", sw_g[0][0], bar_lo[0], st_g[0][1], bar_lo[1])
+    x_nb = st_g[0][0] + 1.7
+    poly_contact(d, x_nb, yc_lo)
+    f.pin("nbias", x_nb, yc_lo)
+
+    # substrate strip, with the sources of the nfets dropped to it in li
+    tap_x0, tap_x1 = on_grid(x0 - 0.85), on_grid(right + 0.2)
+    tap(d, tap_x0, Y_GPTAP, tap_x1, Y_GPTAP + TAP_H, "p")
+    y_sub = Y_GPTAP + TAP_H / 2
+    for x in (tail_sd[0], sw_sd[1], st_sd[1]):
+        d.vwire("li", x, y_sub, yn + 0.2, 0.17)
+
+    # comparator middle input: gate contact left of the mirror strip's li, up to the middle track
+    d.rect("poly", cm_g[0][0], top_n, cm_g[0][1], bar_hi_n[0] + 0.01)
+    gx = cm_sd[0] + 0.085
+    d.rect("poly", gx - 0.175, bar_hi_n[0], cm_g[0][1], bar_hi_n[1])
+    poly_contact(d, gx, yc_hi_n)
+    d.vwire("met1", gx, yc_hi_n - 0.145, y_mid + 0.115, 0.29)
+    # cmp_tail: the two strips in li; the channel track meets the tail's strip
+    d.hwire("li", tail_sd[1], cm_sd[0], yn + w / 2, 0.17)
+    f.reach("cmp_tail", tail_sd[1])
+    # middle: guard and sink strips up to the track
+    for x in (gd_sd[1], sw_sd[0]):
+        d.vwire("met1", x, yn + w / 2, y_mid + 0.115, WIRE)
+    f.reach("middle", sw_sd[0])
+    # the switch's own middle strip joins the sink's under the row, away from stop_on
+    y_low = yc_lo
+    for x in (sw_sd[0], sw_sd[3]):
+        d.vwire("met1", x, y_low - 0.115, yn + w / 2, WIRE)
+    d.hwire("met1", sw_sd[0] - 0.115, sw_sd[3] + 0.115, y_low, WIRE)
+
+    # switch gate: the contact sits on the finger, a little higher than a bar, clear of the end
+    # caps on either side; little poly keeps stop_on small
+    g0, g1 = sw_g[2]
+    sx = (g0 + g1) / 2
+    bar_sw = (top_n + 0.25, top_n + 0.6)
+    d.rect("poly", g0, top_n, g1, bar_sw[0] + 0.01)
+    d.rect("poly", sx - 0.175, bar_sw[0], sx + 0.175, bar_sw[1])
+    poly_contact(d, sx, sum(bar_sw) / 2, metal=False)
+
+    # PFET ROW
+    # diode and load over the comparator, the stop pfet's drain over the stop nfet's drain
+    dl_sd, dl_g = chain(d, cm_sd[1] - SD / 2, yp, "p", w, [1.0, 1.0], [False, True, True], lvt=True)
+    sp_x = st_sd[0] - SD / 2 - 0.15 - SD
+    sp_sd, sp_g = chain(d, sp_x, yp, "p", w, [0.15], [True, False])
+    for g0, g1 in dl_g + sp_g:
+        d.rect("poly", g0, yp - 0.13, g1, bar_hi_p[0] + 0.01)
+    # mirror bar, contacted left of the diode and tied to its drain in li
+    mx = dl_sd[0] - 0.45
+    d.rect("poly", mx - 0.175, bar_hi_p[0], dl_g[1][1], bar_hi_p[1])
+    poly_contact(d, mx, yc_hi_p, metal=False)
+    d.hwire("li", mx, dl_sd[0] + 0.085, yc_hi_p, 0.17)
+    d.vwire("li", dl_sd[0], yn + w / 2, yc_hi_p + 0.085, 0.17)
+    # stop pfet gate: contact on the finger, tied in li to the load's drain
+    ox = dl_sd[2]
+    cx = sum(sp_g[0]) / 2
+    d.rect("poly", cx - 0.175, bar_hi_p[0], cx + 0.175, bar_hi_p[1])
+    poly_contact(d, cx, yc_hi_p, metal=False)
+    d.vwire("li", ox, yp + w / 2, yc_hi_p + 0.085, 0.17)
+    d.hwire("li", ox - 0.085, cx, yc_hi_p, 0.17)
+    # stop_on: one li run from the nfet's drain to the pfet's drain, the switch gate beside it
+    d.vwire("li", st_sd[0], yn + w / 2, yp + w / 2, 0.17)
+    d.hwire("li", sx, st_sd[0] + 0.085, sum(bar_sw) / 2, 0.17)
+
+    # guard's vdd strip to the diode and load's vdd strip in li, under the middle track
+    jog = y_mid + 0.35
+    d.vwire("li", gd_sd[0], yn + w / 2, jog + 0.085, 0.17)
+    d.hwire("li", gd_sd[0] - 0.085, dl_sd[1] + 0.085, jog, 0.17)
+    d.vwire("li", dl_sd[1], jog - 0.085, yp + w / 2, 0.17)
+
+    # n-tap over the pfets; the vdd strips rise to it, and it rises to the row's strip
+    nx0, nx1 = on_grid(mx - 0.5), on_grid(sp_sd[1] + 0.5)
+    tap(d, nx0, Y_GNTAP, nx1, Y_GNTAP + TAP_H, "n")
+    d.rect("nwell", nx0 - 0.3, yp - 0.18, nx1 + 0.3, Y_PFET - 1.3)
+    y_ntap = Y_GNTAP + TAP_H / 2
+    for x in (dl_sd[1], sp_sd[0]):
+        d.vwire("met1", x, yp + w / 2, y_ntap, WIRE)
+    d.vwire("met1", nx0 + 0.3, y_ntap, Y_NTAP + TAP_H / 2, 0.29)
+
+    # cmp_out: met4 from the cluster's comparator drain to the load's drain, high over the rows
+    # and the tracks, with met3 pads under the via stacks for the minimum area
+    ax, ay = out_xy
+    via3(d, ax, ay)
+    d.hwire("met4", ax - 0.165, ox + 0.165, ay, 0.3)
+    d.vwire("met4", ox, ay - 0.15, yp + w / 2, 0.3)
+    stack(d, ox, yp + w / 2, "met1", "met4")
+    for x, y in ((ax, ay), (ox, yp + w / 2)):
+        d.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    return {"right": right, "tap": (tap_x0, y_sub), "p_right": nx1 + 0.3}
 
 
 def plan():
@@ -1217,32 +1402,19 @@ def plan():
     c = cluster(d, f, 0.505)
     core = f.align(on_grid(c["core"]))
 
-    # MIDDLE NODE SINKS AND STOP COMPARATOR
-    f.add("xguard", "n", 0.42, 0.5, ["vdd", "middle", "vrest"], lvt=True)
-    f.skip("n", 0.3)
-    f.add("xsink", "n", 0.42, 1, ["middle", "vss", "nbias"])
-    f.add("xcmp_middle", "n", 0.42, 0.35, ["cmp_tail", "cmp_mirror", "middle"], lvt=True)
-    f.skip("n", 0.3)
-    f.add("xcmp_tail", "n", 0.42, 2, ["cmp_tail", "vss", "nbias"])
-
-    # STOP SWITCH
-    # beside the other devices on the middle node, which keeps its track short
-    f.skip("n", 0.3)
-    f.add("xstop_switch", "n", 0.42, 0.15, ["middle", "stop_low", "stop_on"])
-    f.add("xstop_sink", "n", 0.42, 0.5, ["stop_low", "vss", "nbias"])
-    f.add("xstop_n", "n", 0.42, 4, ["stop_on", "vss", "nbias"])
-
     # TAIL
-    # The comparator's pfets stand over the tail, whose risers stay below theirs.
-    f.x["p"] = f.x["n"] + 0.5
+    # The stop group stands over the tail, whose risers stay below it.
     for k in range(1, 6):
         f.add(f"xtail{k}", "n", 3.2, 1, ["vss", "tail", "vss", "nbias"], nf=2)
-    cmp_diode = f.add("xcmp_diode", "p", 0.42, 1, ["vdd", "cmp_mirror", "cmp_mirror"], lvt=True)
-    f.add("xcmp_load", "p", 0.42, 1, ["cmp_out", "vdd", "cmp_mirror"], lvt=True)
-    f.skip("p", 0.3)
-    f.add("xstop_p", "p", 0.42, 0.15, ["vdd", "stop_on", "cmp_out"])
-    # the comparator's vdd strip also feeds the channel's vdd track
-    f.pin("vdd", cmp_diode["sd"][0], (cmp_diode["sd_y"][0] + cmp_diode["sd_y"][1]) / 2)
+    g = stop_group(d, f, core - 0.4, c["cmp_out"])
+    f.x["p"] = g["p_right"] + 0.9
+    # the group's substrate strip drops to the first tail's source strip
+    vx = f.devices["xtail1"]["sd"][0]
+    tx, ty = g["tap"]
+    d.hwire("met1", vx - 0.145, tx + 0.3, ty, 0.29)
+    via1(d, vx, ty)
+    d.vwire("met2", vx, Y_NFET + 2.4, ty, 0.3)
+    via1(d, vx, Y_NFET + 2.4)
 
     # PRESET PAIR
     # each in a tap ring of its own, whose outer side is the row's strip

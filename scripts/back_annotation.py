@@ -12,7 +12,7 @@ from pathlib import Path
 
 
 def read(path):
-    """{(row, corner): (value, unit, netlist)}, one figure per row and corner."""
+    """{(row, corner): (value, unit)}, one figure per row and corner."""
     figures = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -23,7 +23,7 @@ def read(path):
                 raise SystemExit(f"{path}: {record['row']} at {record['where']} has no number")
             key = (record["row"], where)
             if key not in figures or abs(value) > abs(figures[key][0]):
-                figures[key] = (value, record["unit"], record["netlist"])
+                figures[key] = (value, record["unit"])
     if not figures:
         raise SystemExit(f"{path}: no figures")
     return figures
@@ -34,7 +34,7 @@ def number(value):
 
 
 def table(schematic, extracted):
-    rows = [("Row", "Corner", "Unit", "Schematic", "Extracted", "Change", "Extracted run's netlist")]
+    rows = [("Row", "Corner", "Unit", "Schematic", "Extracted", "Change")]
     for key in sorted(set(schematic) | set(extracted)):
         row, corner = key
         before = schematic.get(key)
@@ -42,7 +42,7 @@ def table(schematic, extracted):
         unit = (after or before)[1]
         change = number(after[0] - before[0]) if before and after else "-"
         rows.append((row, corner, unit, number(before[0]) if before else "not run",
-                     number(after[0]) if after else "not run", change, after[2] if after else "-"))
+                     number(after[0]) if after else "not run", change))
     widths = [max(len(r[i]) for r in rows) for i in range(len(rows[0]))]
     rule = "  ".join("=" * w for w in widths)
     lines = [rule, "  ".join(c.ljust(w) for c, w in zip(rows[0], widths)).rstrip(), rule]

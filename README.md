@@ -95,9 +95,12 @@ design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. A r
 `SIGNOFF OPEN` passes CI with every unmet row listed in `signoff/pending`, with its reason.
 
 The project also needs ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13,
-the sky130A PDK under `$PDK_ROOT`, and Python 3.11 with the pinned packages of
-`requirements.txt` (installed into `build/venv` by `make venv`). spicelib's `RawRead` reads
-ngspice's binary raw files, so the measurement package uses it.
+Magic, netgen and KLayout (which `signoff` runs for DRC, LVS and extraction), the sky130A PDK
+under `$PDK_ROOT`, and Python 3.11 with the pinned packages of `requirements.txt` (installed into
+`build/venv` by `make venv`). spicelib's `RawRead` reads ngspice's binary raw files, so the
+measurement package uses it. gdstk draws the front end (`make layout`, run by `make all`, writes
+`build/gds/`), and the pictures of the drawn cells come from the klayout Python module
+(`make layout-png`, with `$PYTHON_EXE`, default `/opt/eda/bin/python3`).
 
 ## Pins
 
@@ -115,8 +118,10 @@ ngspice's binary raw files, so the measurement package uses it.
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The analog top level `cells/kawmon.sp` holds the five blocks and the wire loads between them. The
-sequencer `rtl/kawmon_seq.sv` is synthesisable logic placed beside it, and the benches run it in
-ngspice through d_cosim.
+divider and both detectors are drawn (`layout/kawmon_front.py`, `doc/layout.rst`), and every bench
+simulates their capacitance-only extraction; the buffer and the bias stay schematic, with
+estimated wire loads. The sequencer `rtl/kawmon_seq.sv` is synthesisable logic placed beside it,
+and the benches run it in ngspice through d_cosim.
 
 ## Host procedure
 
@@ -147,11 +152,12 @@ ngspice through d_cosim.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level |
+| layout/ | the gdstk script that draws the divider and both detectors |
 | rtl/ | the arm sequencer and its vector-port view for d_cosim |
 | benches/ | ngspice decks, one a bench, with the shared whole-circuit, detector-step and loop-stability parts |
 | kawmon/ | the measurement package (raw files, slope fit, droop, burst, detector steps, idle baselines) |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
-| signoff/ | the locked limits (a copy), the configuration and the pending list |
-| scripts/ | the gm/ID and delay table sweep (`make tables`), the broken-loop detector copies (`make loopbreak`, into build/loopbreak/), the crossings runner (`make crossings`), the transfer plot and the CPU table |
+| signoff/ | the locked limits (a copy), the configurations (the whole circuit, and each drawn cell alone) and the pending list |
+| scripts/ | the gm/ID and delay table sweep (`make tables`), the detector loop break and the stability bench runner, the crossings runner (`make crossings`), the transfer plot, the CPU table, the layout pictures and the back-annotation table |
 | crossings/ | the configuration of the crossings outside CI, which adds four corners to signoff/kawmon.toml |
-| doc/ | design review, design notes, corner crossings, bench CPU times |
+| doc/ | design review, design notes, layout, back-annotation, corner crossings, bench CPU times |
