@@ -1225,3 +1225,22 @@ then LVS failed, because it compares the summed length of series resistors with 
 schematic's. The schematics now list the same bodies as the drawing, each of the shortened
 length that ``body_length`` in ``layout/kawmon_front.py`` gives, so the schematic, the drawing
 and the extraction all carry the designed resistance at the nominal corner.
+
+Wiring on the detector loop nodes
+---------------------------------
+
+The first drawn detectors ran every net along a shared channel of met1 tracks between an nfet and
+a pfet row. They passed DRC and LVS, and their extraction failed the locked held_step_slope row:
++5.83% (negative) and +13.5% (positive) at tt, against -0.3% and +0.1% on the schematic
+(``signoff sim`` of each cell's configuration). Deleting capacitors from copies of the extracted
+netlists traced the loss to the loop nodes: drive (13 fF negative, 20.5 fF positive) and ota
+(12 fF) in the negative detector. The second cut put every device on drive, and on ota, in one
+cluster joined by short poly, li and met1 straps, which took drive to about 4.1 fF in both cells
+and ota to 4.1 fF. The negative detector then read +0.05%, -2.68% and +2.76% at tt, ss_cold and
+ff_hot. The positive one read +2.2% and +1.35% at tt and ss_cold, +9.8% at ff_hot, and its 10% steps
+read far short (-40.5% worst at tt), which the same netlist edits traced to 5.4 fF on stop_on,
+the node that a 0.17 uA sink releases after each acquisition. A third cut draws the stop
+comparator and stop switch as one group, with 0.48 fF on stop_on, 2.6 fF on cmp_out and 3.6 fF on
+middle, and the worst step is -23.0% at tt (-18.6% on the schematic). The positive detector's
+fast-corner overshoot and slow 10% acquisition (106 ns against 55 ns) stay open in
+``signoff/pending``; the next step is a detector change that tolerates this wiring.

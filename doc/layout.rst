@@ -112,3 +112,16 @@ face the cluster, with the source resistor standing on its source end.
 
 Checks and figures
 ------------------
+
+The whole ``signoff run`` of each cell's configuration at ab75285 gave:
+
+================ ============ ========= ======== =================== ======================
+cell             area (um2)   DRC       LVS      wiring (fF, Magic)  locked row (extracted)
+================ ============ ========= ======== =================== ======================
+kawmon_divider   26768        0, 0      match    1338                met at every corner
+kawmon_peak_pos  1503         0, 0      match    129                 +9.40% at ff_hot
+kawmon_peak_neg  1655         0, 0      match    90                  met at every corner
+================ ============ ========= ======== =================== ======================
+
+DRC counts are KLayout's deck and Magic's full rules. The planted layout fault
+(``tests/faults/open_4v_unit.patch``, one 4 V unit without its via4) fails the divider's LVS.

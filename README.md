@@ -24,8 +24,12 @@ reading just after arm, so the detector and buffer offsets cancel.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/kawmon.toml` on the schematic
-(no block is drawn yet), at commit d255634, with the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+The front end is now drawn, and the whole run at ab75285 simulates its extracted netlists: every
+row's schematic and extracted figure stand side by side in `doc/back_annotation.rst`, and the
+rows that the extraction moved out of their limits (the positive detector's fast-corner slopes,
+slope_16v_pos_decay at ff_hot, slope_16v_neg_decay at ss_cold and arm_step2_visible at tt) are
+open in `signoff/pending`. The table below is still the schematic's. Every figure in it comes
+from one run of `signoff run signoff/kawmon.toml` on the schematic, at commit d255634, with the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). The droop rows run at 85 C
 at every corner, and the mismatch rows take 10 fixed-seed samples at tt. "Worst" is the corner or
 mismatch sample furthest from the limit.
@@ -75,6 +79,8 @@ its figure and reason. The crossings outside CI (`make crossings`) are in
 `doc/corner_crossings.rst`.
 
 ![Transfer at tt](doc/transfer_tt.png)
+
+![Drawn divider](doc/layout_kawmon_divider.png)
 
 The plot is made by `make plots` (`scripts/plot_transfer.py`) from the raw files of that run
 (schematic, tt, 333 ps pulses). `make bench-cpu` re-runs each tt deck of the last run for
