@@ -1,9 +1,6 @@
 import numpy as np
 
-from kawmon.measure import EVENT_THRESHOLD, MeasureError, select_windows, window_mean, worst
-from kawmon.raw import BENCH_VECTORS
-
-IDLE_VECTORS = {**BENCH_VECTORS, "ready": "v(ready)"}
+from kawmon.measure import EVENT_THRESHOLD, MeasureError, armed_windows, select_windows, window_mean, worst
 
 # IDLE BENCH
 IDLE_ARMS = 4
@@ -12,13 +9,6 @@ ARM_INTERVAL_TOLERANCE = 1e-6
 READ_DELAY = 0.5e-6  # after ready or the select edge, whichever is later
 READ_SPAN = 0.5e-6
 READ_LIMIT = 50e-6  # both holds read within one select half-period of ready
-
-
-def armed_windows(time, ready, vdd):
-    windows = select_windows(time, ready, vdd)
-    if windows[0].high:
-        raise MeasureError("record starts with ready high")
-    return [window for window in windows if window.high]
 
 
 def check_arm_interval(armed):

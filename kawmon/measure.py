@@ -33,6 +33,7 @@ BURST_THRESHOLD = 0.02  # V from the median supply
 BURST_JOIN = 0.5e-6
 BURST_BEFORE = (-0.3e-6, -0.2e-6)
 BURST_AFTER = (0.9e-6, 1.0e-6)
+BURST_FIGURES = ("pos_shift_mv", "neg_shift_mv", "pos_idle_shift_mv", "neg_idle_shift_mv")
 
 
 class MeasureError(Exception):
@@ -354,6 +355,13 @@ def select_windows(time, sel, vdd):
     ]
 
 
+def armed_windows(time, ready, vdd):
+    windows = select_windows(time, ready, vdd)
+    if windows[0].high:
+        raise MeasureError("record starts with ready high")
+    return [window for window in windows if window.high]
+
+
 def reference_time(windows, event, high):
     for window in windows:
         if window.complete and window.high == high and window.start >= event.start + WINDOW_DELAY:
@@ -432,28 +440,51 @@ def find_bursts(time, vdd):
     return bursts
 
 
-def burst_figures(time, src, out, sel, rng, vdd, vrest):
+def burst_figures(time, src, out, sel, rng, vdd, vrest, ready):
     events = find_events(time, src, sel, rng, vdd)
-    positive, negative = one_per_polarity(events)
+    armed = armed_windows(time, ready, vdd)
+    if not armed:
+        raise MeasureError("ready never rises")
 
-    # A supply ramp at the start of the record precedes every event and is no burst.
-    first_event = min(e.start for e in events)
-    bursts = [b for b in find_bursts(time, vdd) if b[1] > first_event]
+    # A supply ramp at the start of the record precedes the first arm and is no burst.
+    bursts = [b for b in find_bursts(time, vdd) if b[0] > armed[0].start]
 
+    # Each burst is judged on the hold that select reads, in the arm that holds it. It is an idle
+    # burst where no event came between ready and the burst.
     figures = {}
-    for event, name in ((positive, "pos"), (negative, "neg")):
-        end = phase_end(time, events, event)
-        own = [b for b in bursts if event.start < b[0] < end]
-        if len(own) != 1:
-            raise MeasureError(f"expected one supply burst after the {event.describe()}, found {len(own)}")
-        start, stop = own[0]
+    for start, stop in bursts:
         begin = start + BURST_BEFORE[0]
         finish = stop + BURST_AFTER[1]
-        check_clear(events, event, begin, finish, "burst window")
-        if begin < event.end:
-            raise MeasureError(f"supply burst at {start * 1e6:.4f} us starts inside the {event.describe()}")
+        arm = next((w for w in armed if w.start <= begin and finish <= w.stop), None)
+        if arm is None:
+            raise MeasureError(f"supply burst at {start * 1e6:.4f} us does not lie inside one armed window")
+        states = {is_high(time, sel, vdd, t) for t in (begin, start, stop, finish)}
+        inside = (time >= begin) & (time <= finish)
+        states |= set((sel[inside] > vdd[inside] / 2).tolist())
+        if len(states) != 1:
+            raise MeasureError(f"select is not steady over the supply burst at {start * 1e6:.4f} us")
+        name = "neg" if states.pop() else "pos"  # select high reads hold_neg
+
+        own = [e for e in events if arm.start < e.start < finish]
+        if len(own) > 1:
+            raise MeasureError(f"{len(own)} events in the arm of the supply burst at {start * 1e6:.4f} us")
+        if own:
+            event = own[0]
+            if event.end > begin:
+                raise MeasureError(f"the {event.describe()} runs into the window of the supply burst at {start * 1e6:.4f} us")
+            if event.positive != (name == "pos"):
+                raise MeasureError(f"select reads the other hold at the supply burst after the {event.describe()}")
+            key = f"{name}_shift_mv"
+        else:
+            key = f"{name}_idle_shift_mv"
+        if key in figures:
+            raise MeasureError(f"second supply burst for {key}, at {start * 1e6:.4f} us")
 
         before = window_mean(time, out, start + BURST_BEFORE[0], start + BURST_BEFORE[1])
         after = window_mean(time, out, stop + BURST_AFTER[0], stop + BURST_AFTER[1])
-        figures[f"{name}_shift_mv"] = (after - before) * 1e3
-    return figures
+        figures[key] = (after - before) * 1e3
+
+    missing = [key for key in BURST_FIGURES if key not in figures]
+    if missing:
+        raise MeasureError(f"no supply burst for {', '.join(missing)}")
+    return {key: figures[key] for key in BURST_FIGURES}

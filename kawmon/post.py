@@ -10,8 +10,8 @@ from kawmon.measure import (
     function_figures,
     transfer_figures,
 )
-from kawmon.host import IDLE_VECTORS, idle_figures
-from kawmon.raw import STEP_VECTORS, RawFileError, read_raw
+from kawmon.host import idle_figures
+from kawmon.raw import READY_VECTORS, STEP_VECTORS, RawFileError, read_raw
 from kawmon.steps import steps_figures
 
 FIGURES = {
@@ -37,7 +37,7 @@ def bench_figures(kind, paths):
         return steps_figures(*((r.time, r.waves["src"], r.waves["store"], r.waves["hold"]) for r in records))
     if len(paths) != 1:
         raise MeasureError(f"{kind} takes one record")
-    record = read_raw(paths[0], IDLE_VECTORS) if kind == "idle" else read_raw(paths[0])
+    record = read_raw(paths[0], READY_VECTORS) if kind in ("idle", "burst") else read_raw(paths[0])
     return FIGURES[kind](record.time, **record.waves)
 
 

@@ -12,6 +12,7 @@ BENCH_VECTORS = {
     "vdd": "v(vdd)",
     "vrest": "v(vrest)",
 }
+READY_VECTORS = {**BENCH_VECTORS, "ready": "v(ready)"}
 STEP_VECTORS = {
     "src": "v(src)",
     "store": "v(store)",

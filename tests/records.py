@@ -244,19 +244,27 @@ def burst_shape(time, start, length, period, edge, low, high):
     return wave * envelope
 
 
-def burst_record(case, levels_mv=None):
+def burst_record(case, levels_mv=None, phases=None):
+    """Four arms, each with a supply burst: two idle (select low, then high), one after a
+    positive event and one after a negative event, in the order of phases."""
     nominal, vrest = case["vdd"], case["vrest"]
     stop = case["record_us"] * US
-    first, second = (t * US for t in case["event_us"])
-    arm = second - case["arm_before_us"] * US
+    arms = [t * US for t in case["arm_us"]]
+    phases = phases or case["phases"]
     length = case["burst_us"] * US
     period = 1 / (case["burst_mhz"] * 1e6)
     edge = case["edge_ns"] * NS
     low, high = (v * MV for v in (levels_mv or case["burst_mv"]))
-    bursts = [t + case["burst_after_us"] * US for t in (first, second)]
+    event_delay = case["event_after_us"] * US
+    burst_delay = case["burst_after_us"] * US
+    ready_span = case["ready_us"] * US
+    amplitude = case["fraction"] * case["full_scale"]
 
-    spans = [(e - 1 * US, e + 2 * US, 1 * NS) for e in (first, second)]
+    bursts = [arm + burst_delay for arm in arms]
+    events = [(arm + event_delay, phase) for arm, phase in zip(arms, phases) if not phase.endswith("idle")]
+    spans = [(t - 1 * US, t + 2 * US, 1 * NS) for t, _ in events]
     spans += [(b - 10 * NS, b + length + 10 * NS, 0.2 * NS) for b in bursts]
+    spans += [(a - 10 * NS, a + 10 * NS, 1 * NS) for a in arms]
     time = grid(stop, 10 * NS, spans)
 
     ramp = case["supply_ramp_us"] * US
@@ -264,23 +272,35 @@ def burst_record(case, levels_mv=None):
     for start in bursts:
         vdd += burst_shape(time, start, length, period, edge, low, high)
 
+    # Each arm starts from the baseline; the selected hold keeps its event and steps during the burst
     base = vrest + case["baseline_error_mv"] * MV
     tau = case["tau_ns"] * NS
-    phase_one = settling(time, first, case["reading_mv"]["pos"] * MV, tau)
-    phase_one += case["step_mv"]["pos"] * MV * np.clip((time - bursts[0]) / length, 0, 1)
-    phase_two = settling(time, second, case["reading_mv"]["neg"] * MV, tau)
-    phase_two += case["step_mv"]["neg"] * MV * np.clip((time - bursts[1]) / length, 0, 1)
-    out = base + np.where(time < arm, phase_one, phase_two) + case["coupling"] * (vdd - nominal)
+    out = np.full_like(time, base)
+    sel = np.zeros_like(time)
+    ready = np.zeros_like(time)
+    src = np.zeros_like(time)
+    for arm, burst, phase in zip(arms, bursts, phases):
+        inside = (time >= arm - 1 * US) & (time < arm - 1 * US + case["arm_spacing_us"] * US)
+        high = phase.startswith("neg")
+        held = 0.0
+        if not phase.endswith("idle"):
+            start = arm + event_delay
+            src += pulse(time, start, amplitude if phase == "pos" else -amplitude, "rect")
+            held = settling(time, start, case["reading_mv"][phase] * MV, tau)
+        step = case["step_mv"][phase] * MV * np.clip((time - burst) / length, 0, 1)
+        out[inside] = (base + held + step)[inside]
+        sel[inside] = vdd[inside] if high else 0.0
+        ready[(time >= arm) & (time < arm + ready_span)] = vdd[(time >= arm) & (time < arm + ready_span)]
+    out += case["coupling"] * (vdd - nominal)
 
-    amplitude = case["fraction"] * case["full_scale"]
-    select_edge = (arm + second) / 2
     waves = {
-        "src": pulse(time, first, amplitude, "rect") + pulse(time, second, -amplitude, "rect"),
+        "src": src,
         "out": out,
-        "sel": np.where(time < select_edge, 0.0, vdd),
+        "sel": sel,
         "rng": vdd.copy() if case["full_scale"] == 16 else np.zeros_like(time),
         "vdd": vdd,
         "vrest": np.full_like(time, vrest),
+        "ready": ready,
     }
     return time, waves
 

@@ -6,9 +6,9 @@ from pathlib import Path
 import pytest
 
 from host_records import idle_record
-from kawmon.host import IDLE_VECTORS, idle_figures
+from kawmon.host import idle_figures
 from kawmon.measure import MeasureError
-from kawmon.raw import BENCH_VECTORS
+from kawmon.raw import BENCH_VECTORS, READY_VECTORS
 from records import load_case, run, write_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +28,7 @@ def case():
 
 @pytest.fixture
 def idle_file(tmp_path, case):
-    return write_raw(tmp_path / "host_idle.raw", *idle_record(case), names=IDLE_VECTORS)
+    return write_raw(tmp_path / "host_idle.raw", *idle_record(case), names=READY_VECTORS)
 
 
 # KNOWN BASELINES

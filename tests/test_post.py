@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from kawmon.raw import READY_VECTORS
 from records import (
     burst_record,
     case_record,
@@ -41,7 +42,7 @@ def run_folder(tmp_path):
     write_raw(tmp_path / "transfer_4v_rect66.raw", *case_record(transfer, transfer_events(transfer)))
     write_raw(tmp_path / "function.raw", *case_record(function, function_events(function)))
     write_raw(tmp_path / "droop.raw", *droop_record(load_case("droop.json")))
-    write_raw(tmp_path / "supply_burst_16v.raw", *burst_record(load_case("burst.json")))
+    write_raw(tmp_path / "supply_burst_16v.raw", *burst_record(load_case("burst.json")), names=READY_VECTORS)
     return tmp_path
 
 
