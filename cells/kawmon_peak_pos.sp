@@ -48,12 +48,39 @@ xdiode_inner drive drive diode_middle vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.
 * The pass devices are low-threshold because regular ones have under 0.1 V of overdrive at ss_cold
 * with in at 1.25 V. The middle node carries a fixed sink, so an acquisition ends where the outer
 * device no longer outpulls it, at a current that tracks nbias instead of a drive voltage. Off, the
-* middle node sits under vrest and the inner device sees reverse gate drive.
+* inner device sees reverse gate drive.
 xpass_outer middle drive source vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ 37.5 uA at 0.99 V of gate drive
 xpass_inner hold drive middle vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ same size as the outer device
 xsink middle nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.45 uA, the end-of-acquisition current
 xguard vdd vrest middle vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the idle middle node under vrest
-xshunt middle drive vrest vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ cuts the inner device once drive nears the source, for ff_hot
+xshunt middle shunt_gate vrest vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ cuts the inner device once drive nears the source, for ff_hot
+
+* SHUNT GATE FILTER
+* Idle at ff_hot the outer device passes more than both sinks, and only the shunt holds the middle
+* node under drive. A supply edge moves drive with vdd against vrest, so the shunt's gate follows
+* drive through a 50 ns low-pass, and the low half of a supply burst cannot turn the shunt off.
+* Twenty bodies in series, each shortened for the kit's head.
+xrfilter1 drive rfilter1 vss sky130_fd_pr__res_high_po_0p35 l=24.08  $ 500 kohm in all
+xrfilter2 rfilter1 rfilter2 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter3 rfilter2 rfilter3 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter4 rfilter3 rfilter4 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter5 rfilter4 rfilter5 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter6 rfilter5 rfilter6 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter7 rfilter6 rfilter7 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter8 rfilter7 rfilter8 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter9 rfilter8 rfilter9 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter10 rfilter9 rfilter10 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter11 rfilter10 rfilter11 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter12 rfilter11 rfilter12 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter13 rfilter12 rfilter13 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter14 rfilter13 rfilter14 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter15 rfilter14 rfilter15 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter16 rfilter15 rfilter16 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter17 rfilter16 rfilter17 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter18 rfilter17 rfilter18 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter19 rfilter18 rfilter19 vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xrfilter20 rfilter19 shunt_gate vss sky130_fd_pr__res_high_po_0p35 l=24.08
+xcfilter shunt_gate vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07  $ 100 fF
 
 * STOP COMPARATOR
 * Compares the middle node with drive. While the inner device conducts, the middle node sits above

@@ -400,8 +400,9 @@ unless it names another.
      - Positive: on a supply edge the middle node, a balance of two subthreshold currents, can lift
        the inner device into conduction while armed or holding.
      - medium
-     - The latch is removed. The burst shift is under 0.15 mV at every corner.
-     - ``supply_burst_4v`` and ``supply_burst_16v``, every corner
+     - Idle at ff_hot the middle node rests on the drive-gated shunt, whose current a falling
+       supply edge cut. The shunt's gate now follows drive through a 50 ns low-pass.
+     - ``supply_burst_4v`` and ``supply_burst_16v``, idle and after an event, every corner
 
 Review of the divider's far-plate preset and reset gate
 --------------------------------------------------------

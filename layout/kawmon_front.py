@@ -1133,11 +1133,15 @@ def cluster(d, f, x_res):
     via1(d, dx + 0.465, TAP_H / 2)
 
     # COMPARATOR INPUT AND SHUNT
-    # Both gates hang from one bar, which the gain resistor's drive end meets at its left end.
+    # The comparator's gate bar is drive, which the gain resistor's drive end meets at its left
+    # end. The shunt's gate is the filter's far end, which comes down on met4 to its own contact.
     cmp = fet(d, cmp0, T0 - 1.8, "n", 1.0, 0.35, nf=2, lvt=True, gate="top", contact="left",
               bar_h=0.27, bar_span=(None, x_drive + 0.2), gate_metal=False, thin=True)
-    shunt = fet(d, s0, T0 - 1.3, "n", 0.5, 0.3, lvt=True, gate="top", contact=None,
-                bar_h=0.27, bar_span=(x_drive - 0.2, None), thin=True)
+    shunt = fet(d, s0, T0 - 1.3, "n", 0.5, 0.3, lvt=True, gate="top", contact="right",
+                bar_h=0.27, thin=True)
+    shunt_gate = shunt["gate_xy"]
+    stack(d, *shunt_gate, "met1", "met4")
+    d.rect("met3", shunt_gate[0] - 0.25, shunt_gate[1] - 0.25, shunt_gate[0] + 0.25, shunt_gate[1] + 0.25)
     d.rect("poly", x_drive - 0.175, Y_NBAR - 0.135, x_drive + 0.175, Y_NBAR + 0.135)
     poly_contact(d, x_drive, Y_NBAR, metal=False)
     d.hwire("li", right[6][0], cmp["gate_xy"][0], Y_NBAR, 0.17)
@@ -1218,8 +1222,64 @@ def cluster(d, f, x_res):
     d.rect("psdm", q0 - 0.35, Y_LOAD - 0.125, q0, Y_LOAD + 2.125)
     d.rect("psdm", q0 + 2.85, Y_LOAD - 0.125, q0 + 3.2, Y_LOAD + 2.125)
 
+    # drive to the shunt filter above the ring, from the middle of the loads' drive strip
+    tap_y = Y_LOAD + 1.0
+    stack(d, x_drive, tap_y, "li", "met3")
+
     return {"core": x_reset_b + 1.0, "ring_r": ring_r, "y_vdd": y_vdd, "x_left": q0 - 1.9,
-            "cmp_out": out_xy}
+            "cmp_out": out_xy, "drive_tap": (x_drive, tap_y), "shunt_gate": shunt_gate,
+            "top": y_top}
+
+
+# SHUNT FILTER
+# Twenty bodies stacked up from just over the cluster's ring, joined at alternate ends, and the
+# filter capacitor above them with its bottom plate on a substrate strip. drive rises on met3 to
+# the first body's left head; the last body's left head is shunt_gate, which runs down on met4.
+FILTER_BODIES = 20
+FILTER_SEG = round(body_length(500, 0.35, FILTER_BODIES), 2)
+FILTER_CAP = 7.07
+
+
+def shunt_filter(d, c):
+    x_drive, tap_y = c["drive_tap"]
+    gx, gy = c["shunt_gate"]
+    y0 = c["top"] + 0.18 + 0.6 + 0.635
+    x0 = x_drive - 1.08
+    ys = [y0 + k * RES_PITCH for k in range(FILTER_BODIES)]
+    heads = []
+    for y in ys:
+        (left, right), x1 = res_row(d, x0, y, FILTER_SEG)
+        heads.append((left, right))
+    d.rect("rpm", x0 - 0.2, ys[0] - 0.635, x1 + 0.2, ys[-1] + 0.635)
+    d.rect("psdm", x0 - 0.2, ys[0] - 0.635, x1 + 0.2, ys[-1] + 0.635)
+    for k in range(FILTER_BODIES - 1):
+        side = 1 if k % 2 == 0 else 0
+        hx = heads[k][side][0]
+        d.vwire("met1", hx, ys[k], ys[k + 1], 0.25)
+
+    # drive in at the first body
+    d.vwire("met3", x_drive, tap_y, ys[0], 0.4)
+    stack(d, x_drive, ys[0], "met1", "met3")
+
+    # shunt_gate out at the last body, down to the shunt and over to the capacitor
+    top_x, top_y = heads[-1][0]
+    stack(d, top_x, top_y, "met1", "met4")
+    d.rect("met3", top_x - 0.25, top_y - 0.25, top_x + 0.25, top_y + 0.25)
+    d.hwire("met4", min(top_x, gx) - 0.165, max(top_x, gx) + 0.165, top_y, 0.33)
+    d.vwire("met4", gx, gy, top_y, 0.33)
+    cx, cy = x0, ys[-1] + 0.635 + 1.5
+    cap = mim(d, cx, cy, FILTER_CAP, FILTER_CAP)
+    d.vwire("met4", top_x, top_y, cy + 0.6, 0.33)
+
+    # bottom plate to a substrate strip beside the capacitor
+    bx = cx + FILTER_CAP + 0.2 + 0.8
+    sy0, sy1 = cy, cy + FILTER_CAP
+    tap(d, on_grid(bx), on_grid(sy0), on_grid(bx + TAP_H), on_grid(sy1), "p")
+    via2(d, bx - 0.6, cy + FILTER_CAP / 2)
+    d.hwire("met3", cx + FILTER_CAP, bx - 0.6, cy + FILTER_CAP / 2, 0.4)
+    d.hwire("met2", bx - 0.6, bx + TAP_H / 2, cy + FILTER_CAP / 2, 0.37)
+    via1(d, bx + TAP_H / 2, cy + FILTER_CAP / 2)
+    return cap
 
 
 # STOP GROUP
@@ -1400,6 +1460,7 @@ def plan():
     d = Drawing("kawmon_peak_pos")
     f = Floor(d)
     c = cluster(d, f, 0.505)
+    shunt_filter(d, c)
     core = f.align(on_grid(c["core"]))
 
     # TAIL
