@@ -365,7 +365,7 @@ Attempts on the new misses
   drive. The drive-gated shunt does not help, because its source sits on vrest and its body on
   vss, which lifts its threshold above the 0.48 V of gate drive that it has at this supply. The
   turn-off needs a cut-off that is referred to the source node rather than to vrest. This stays
-  open in ``signoff/pending`` with the positive detector's fast-corner rows.
+  open in ``signoff/pending`` (``crossing_ff_hot_lv_peak_pos``).
 - Negative loop at ss_passive_low: a drive resistor of 66 kohm instead of 72 kohm gives 46.3 deg
   there (tt 52.2 deg, ``stability_neg``). It costs the decaying pulses, and the 16 V negative
   slope with decaying pulses at ss_cold went from -4.44% to -4.78% against -5%

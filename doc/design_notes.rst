@@ -1242,5 +1242,96 @@ read far short (-40.5% worst at tt), which the same netlist edits traced to 5.4 
 the node that a 0.17 uA sink releases after each acquisition. A third cut draws the stop
 comparator and stop switch as one group, with 0.48 fF on stop_on, 2.6 fF on cmp_out and 3.6 fF on
 middle, and the worst step is -23.0% at tt (-18.6% on the schematic). The positive detector's
-fast-corner overshoot and slow 10% acquisition (106 ns against 55 ns) stay open in
-``signoff/pending``; the next step is a detector change that tolerates this wiring.
+slow 10% acquisition (106 ns against 55 ns) stays open in ``signoff/pending``. Its fast-corner
+rows came inside their limits with the shunt-gate filter of the next note.
+
+Positive hold in an idle supply burst
+-------------------------------------
+
+The supply-burst benches first judged the burst only after a +-90% event, with each hold far from
+its store and the pass pair held off. A burst while both holds sat at their baselines after a
+clean arm moved hold_pos by +6.77 mV (4 V) and +6.86 mV (16 V) at ff_hot, against the 4 mV that
+the specification allows, and by under 0.5 mV at tt and ss_cold (``signoff sim`` of
+``supply_burst_4v`` and ``supply_burst_16v`` with the idle bursts, extracted front end, at
+504d4f9). hold_neg moved -2.1 to -3.8 mV at every corner, inside the limit.
+
+The cause is the idle state of the positive detector at ff_hot. The low-threshold pfet conducts
+at a small gate drive there (1.1 uA at 0.1 V in a 2.4/0.35 um device, ff, 85 C), so an
+acquisition ends on the drive-gated shunt, not on the stop comparator. Idle, the outer pass
+device carried 5.1 uA against 1.65 uA of fixed and switched sinks, and the shunt carried the
+other 3.5 uA with the middle node 0.38 V above vrest (currents from a copy of the burst deck with
+every cell on its schematic). Each falling supply edge takes drive down about 90 mV with vdd while vrest stays,
+so the shunt's current collapsed, the middle node climbed to within 20 mV of drive in 7 ns, and
+the inner device charged the hold, 4 mV in the first low half-period. At tt the outer device's
+idle current equals the sinks and the shunt carries 2 nA, so the burst moved nothing.
+
+Candidates were copies of the cell with the positive detector simulated from its schematic and
+the divider and the negative detector extracted, through ``build/dev/cand/<name>.toml``, one
+corner at a time with ``--samples 0``. The committed cell read 6.6 mV at ff_hot that way.
+
+===== ================================================= ========== =============================
+name  change                                            burst,     what else moved
+                                                        ff_hot
+===== ================================================= ========== =============================
+a2    switched sink 4 times wider                       3.05 mV
+a3    switched sink 8 times wider                       0.024 mV   10% steps at tt read -99.9%:
+                                                                   the stop never released
+b     shunt removed                                     1.23 mV    baseline 48 mV at ff_hot,
+                                                                   10% steps -33%
+c     b with a 6 um mirror output load                  1.27 mV    baseline 13 mV at ff_hot,
+                                                                   -15 mV at tt, 10% steps -34%
+d     6 um mirror output load, shunt kept               6.09 mV
+e     shunt gate through 1 Mohm to 200 fF (200 ns)      0.46 mV    10% rect at ff_hot -11.4%
+e3    250 kohm, 200 fF (50 ns)                          0.82 mV    decaying 10% at ss_cold -19.6%
+e5    1 Mohm, 50 fF (50 ns)                             0.88 mV    worst step within 0.8 point of
+                                                                   the committed cell at tt, ss_cold
+e7    500 kohm, 100 fF (50 ns), chosen                  0.85 mV    worst step within 1.5 points of
+                                                                   the committed cell at tt, ss_cold
+f1-f3 e7 with shunts of 0.42/0.3, 0.5/0.45, 0.42/0.5 um 0.96-1.03  worst step within 1 point of e7
+===== ================================================= ========== =============================
+
+- A wider switched sink holds the middle node through the burst, but a new event must then drive
+  the outer device past the larger sink before the comparator releases. The current-mode drive
+  gives the outer device only M (gm1 v - v_drive / R), so a 10% step, about 15 mV beyond the
+  baseline offset, never reached the 8.1 uA that a3 needed.
+- Without the shunt, every acquisition at ff_hot ends with the pass device still conducting
+  microamperes, the baseline acquisition overshoots, and the stopped state is again a balance of
+  two currents near drive.
+- A low-pass on the shunt's gate keeps its current at its idle value through a 20 MHz edge and
+  still lets it follow drive within about 250 ns, so an acquisition still ends where it did. A
+  large filter capacitor loads drive below the filter's corner and slows the decaying pulse at
+  ss_cold (e3), so the capacitor is 100 fF and the resistor 500 kohm.
+
+The filter is drawn above the cluster: twenty res_high_po bodies of 24.08 um and a 7.07 um MIM
+with its bottom plate on a substrate strip. drive leaves the loads' drive strip on met3, and the
+shunt's gate comes down on met4 to a contact of its own. Extracted, drive carries 5.22 fF against
+4.10 fF before, from the riser past the ring and the mirror strap.
+
+Extracted, from the spec check of ``signoff run signoff/kawmon.toml`` at f0c567b, and
+held_step_slope from ``signoff run signoff/kawmon_peak_pos.toml`` at the same commit:
+
+============================= ============= ============= =============
+figure                        tt            ss_cold       ff_hot
+============================= ============= ============= =============
+idle burst, 4 V / 16 V        0.011 / 0.014 0.19 / 0.27   0.96 / 0.99
+burst after an event, 4 V     0.006         -0.001        0.023
+held_step_slope               +1.00%        +2.13%        +4.79%
+pos_held_step                 -22.9%        -21.6%        -27.8%
+pos_hold_shift                0.040 mV      0.18 mV       0.008 mV
+slope 4 V rect333 (pos)       +1.17%        +3.79%        +3.49%
+slope 16 V rect333 (pos)      +0.73%        +2.77%        +3.89%
+slope 4 V / 16 V decay (pos)  +1.69 / +1.51 +2.97 / +2.10 +3.13 / +3.94
+symmetry 4 V rect333          0.47%         3.13%         1.36%
+symmetry 4 V / 16 V decay     0.07 / 0.21%  4.70 / 4.79%  1.12 / 1.10%
+slew margin                   52.3 deg      55.9 deg      49.1 deg
+arm_step2_visible             2.00 mV       13.6 mV       4.57 mV
+============================= ============= ============= =============
+
+The positive slopes and symmetry with 100 ns pulses at ff_hot, and the drawn cell's
+held_step_slope there, are now inside 5%. Two figures went the other way. The decaying 10% step
+at ff_hot reads -27.8% against -18.0% before. The filtered shunt keeps its idle current through a
+small acquisition there, where it used to let go of the middle node at once. Two copies of the
+extracted ``peak_pos_steps`` netlist at ff_hot, run in ngspice by hand, did not explain it alone:
+with the filter capacitor cut to a 1 um cell the step read -34.6%, and with drive's couplings set
+back to those of the previous drawing it read -27.8%. pos_held_step stays open with this figure.
+pos_hold_shift at ss_cold rose from 0.023 to 0.18 mV, inside its 0.25 mV.

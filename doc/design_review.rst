@@ -260,8 +260,7 @@ unless it names another.
        0.7 uA sink on once the inner device has stopped, so the hold stops within 0.01 mV over
        3 us at tt. A 0.5/0.3 um drive-gated shunt is kept, because at ff_hot the baseline
        otherwise ends 48 mV off. At ss_cold the comparator does not trip and the fixed sink alone
-       ends an acquisition (10% step -5.4%). The slope and symmetry rows at ss_cold and ff_hot
-       stay open.
+       ends an acquisition (10% step -5.4%).
      - ``peak_pos_steps`` at every corner; whole-circuit slope and symmetry rows
    * - 26
      - Negative: the pass gate rests at 0.40 V after an exact baseline acquisition, not within

@@ -32,7 +32,8 @@ Long res_high_po resistors are drawn as series bodies, each with its own heads. 
 adds a head resistor and 0.247 um to every body, about 1 um of body at w = 0.35, so each body is
 drawn shorter than l/n and the chain keeps the resistance of one long body at the nominal
 corner. The schematics list the same bodies (``xrgain1`` to ``xrgain8``, ``xrmiller1`` to
-``xrmiller8``, ``xrdrive1`` to ``xrdrive6``), because LVS compares their summed length.
+``xrmiller8``, ``xrdrive1`` to ``xrdrive6``, ``xrfilter1`` to ``xrfilter20``), because LVS
+compares their summed length.
 
 Divider
 -------
@@ -102,24 +103,32 @@ Positive detector
 .. image:: layout_kawmon_peak_pos.png
 
 Every device with a terminal on drive (the loads' output, the gain resistor's end, the diode and
-pass pairs, the shunt, the comparator's drive input and the clamp) sits in one cluster, joined by
-one vertical li wire through the input pair's drive strip, two shared poly gate bars and the
-loads' drive strip. The input pair and the loads are ABBA with dummy transistors at both ends,
+pass pairs, the comparator's drive input and the clamp) sits in one cluster, joined by one
+vertical li wire through the input pair's drive strip, two shared poly gate bars and the loads'
+drive strip. The shunt stands beside the comparator with a gate contact of its own. The input pair and the loads are ABBA with dummy transistors at both ends,
 tied to their rails. The pass pair, the diode pair, the clamp and the loads share one n-tap ring;
 xpresetp has its own n-tap ring and xpreset its own p-tap ring, so hold carries only the
 schematic's junctions. The gain resistor is eight horizontal bodies, chained so that both ends
 face the cluster, with the source resistor standing on its source end.
 
+The shunt's gate filter sits above the cluster's ring: twenty horizontal res_high_po bodies of
+24.08 um joined at alternate ends by met1 straps (``xrfilter1`` to ``xrfilter20``), and the
+7.07 um filter capacitor above them. drive rises on met3 from the middle of the loads' drive strip
+to the first body, and the last body's end comes down on met4 to the shunt's gate contact. The
+capacitor's bottom plate is tied to a substrate strip beside it, so it reaches vss through the
+substrate and not through metal.
+
 Checks and figures
 ------------------
 
-The whole ``signoff run`` of each cell's configuration at ab75285 gave:
+The whole ``signoff run`` of each cell's configuration gave these figures, at ab75285 for the
+divider and the negative detector and at f0c567b for the positive detector:
 
 ================ ============ ========= ======== =================== ======================
 cell             area (um2)   DRC       LVS      wiring (fF, Magic)  locked row (extracted)
 ================ ============ ========= ======== =================== ======================
 kawmon_divider   26768        0, 0      match    1338                met at every corner
-kawmon_peak_pos  1503         0, 0      match    129                 +9.40% at ff_hot
+kawmon_peak_pos  4729         0, 0      match    156                 met at every corner
 kawmon_peak_neg  1655         0, 0      match    90                  met at every corner
 ================ ============ ========= ======== =================== ======================
 

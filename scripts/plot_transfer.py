@@ -39,7 +39,7 @@ def main():
     error.set_xlabel("amplitude (% of full scale)")
     error.set_ylabel("reading error (%)")
     error.grid(True, alpha=0.3)
-    figure.suptitle(f"kawmon transfer, {args.shape} pulses, {args.corner}, schematic", fontsize=10)
+    figure.suptitle(f"kawmon transfer, {args.shape} pulses, {args.corner}, extracted front end", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.out)
     print(f"wrote {args.out}")
