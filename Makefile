@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv rtl rtl-bench loopbreak layout layout-png tables function crossings test signoff check plots bench-cpu clean
+.PHONY: all venv rtl rtl-bench loopbreak layout layout-png tables function crossings crossings-transfer test signoff check plots bench-cpu clean
 
 all: venv rtl layout
 
@@ -71,6 +71,11 @@ function: all
 # Kept out of signoff/, because CI runs every configuration there.
 crossings: all
 	$(PYTHON_BASE) scripts/crossings.py
+
+# The transfer benches at slow, cold devices on the high supply, on the extracted front end.
+crossings-transfer: all
+	$(PYTHON_BASE) scripts/crossings.py --extracted --crossing ss_cold_hv \
+		--bench transfer_4v_decay --bench transfer_4v_rect66 --bench transfer_16v_rect66
 
 # TESTS
 test: venv

@@ -29,7 +29,7 @@ xload_out drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as
 
 * DRIVE NODE
 * The resistor sets the off-state gain gm1/g near 25. The diode pair takes over once the pass
-* device conducts a few microamperes, and the pass pair then copies its current 3.4 times.
+* device conducts a few microamperes, and the pass pair then copies its current 3.1 times.
 * The gain resistor is drawn as eight bodies in series. The kit's model adds a head to every body,
 * so each is 12.28 um long, and the chain keeps the 105 kohm of one 105 um body.
 xrgain1 drive rgain1 vss sky130_fd_pr__res_high_po_0p35 l=12.28  $ 105 kohm in all
@@ -41,8 +41,8 @@ xrgain6 rgain5 rgain6 vss sky130_fd_pr__res_high_po_0p35 l=12.28
 xrgain7 rgain6 rgain7 vss sky130_fd_pr__res_high_po_0p35 l=12.28
 xrgain8 rgain7 source vss sky130_fd_pr__res_high_po_0p35 l=12.28
 xrsource vdd source vss sky130_fd_pr__res_high_po w=2 l=1  $ about 360 ohm, shared source of diode and pass
-xdiode_outer diode_middle drive source vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ M = 3.4, 44 uA of slew current at tt
-xdiode_inner drive drive diode_middle vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ stacked like the pass pair
+xdiode_outer diode_middle drive source vdd sky130_fd_pr__pfet_01v8_lvt w=0.77 l=0.35 ad=0.2233 as=0.2233 pd=2.12 ps=2.12  $ M = 3.1, about 33 uA of slew current at tt
+xdiode_inner drive drive diode_middle vdd sky130_fd_pr__pfet_01v8_lvt w=0.77 l=0.35 ad=0.2233 as=0.2233 pd=2.12 ps=2.12  $ stacked like the pass pair
 
 * PASS PAIR
 * The pass devices are low-threshold because regular ones have under 0.1 V of overdrive at ss_cold

@@ -767,6 +767,7 @@ Y_PBAR = Y_PDIFF - 0.335
 Y_LOAD = T0 + 4.1      # mirror loads, clear of the pass pair's gates
 Y_PAIR = 6.85          # input pair, its two gate bars above the hold and tail tracks
 RES_PITCH = 1.55
+DIODE_W = 0.77         # diode pair, M = 2.4 / 0.77 against the pass pair
 
 
 def on_grid(v):
@@ -1172,12 +1173,12 @@ def cluster(d, f, x_res):
 
     # DIODE PAIR, PASS PAIR AND CLAMP
     # One gate bar under the diode and pass pairs, contacted under the diode pair's drive strip.
-    fet(d, d0, Y_PDIFF, "p", 0.7, 0.35, nf=2, lvt=True, gate="bottom", contact=x_drive,
+    fet(d, d0, Y_PDIFF, "p", DIODE_W, 0.35, nf=2, lvt=True, gate="bottom", contact=x_drive,
         metal=[False, False, False], bar_h=0.27, bar_span=(None, p0 + SD), gate_metal=False,
         thin=True)
     passes = fet(d, p0, Y_PDIFF, "p", 2.4, 0.35, nf=2, lvt=True, gate="bottom", contact=None,
                  bar_h=0.27, thin=True)
-    d.rect("psdm", d0 + 1.57, Y_PDIFF - 0.125, p0, Y_PDIFF + 0.825)
+    d.rect("psdm", d0 + 1.57, Y_PDIFF - 0.125, p0, Y_PDIFF + DIODE_W + 0.125)
     d.hwire("li", d0 + 1.425 - 0.085, p0 + SD / 2 + 0.085, Y_PDIFF + 0.35, 0.17)
     f.pin("middle", passes["sd"][1], Y_PDIFF + 0.4)
     hx, hy = passes["sd"][2], Y_PDIFF + 0.6
@@ -1188,7 +1189,7 @@ def cluster(d, f, x_res):
     f.pin("hold", x_hold, hy)
 
     clamp = fet(d, c0, Y_PDIFF, "p", 1.0, 0.15, gate="top", metal=[True, False])
-    d.rect("psdm", c0 + 0.73, Y_PDIFF - 0.125, d0, Y_PDIFF + 0.825)
+    d.rect("psdm", c0 + 0.73, Y_PDIFF - 0.125, d0, Y_PDIFF + DIODE_W + 0.125)
     d.hwire("met1", ring_l + 0.1, clamp["sd"][0], Y_PDIFF + 0.5, WIRE)
     gx, gy = clamp["gate_xy"]
     via1(d, gx, gy)

@@ -32,7 +32,7 @@ BENCHES = [
 
 # ROWS
 # signoff sim judges every row that a bench's figures reach and prints one line a row.
-ROW_LINE = re.compile(r"^row (\S+), (met|missed) on the schematic: (\S+)(?: (\S+))? \((.*)\) at (\S+)$")
+ROW_LINE = re.compile(r"^row (\S+), (met|missed) on the [a-z ]+?: (\S+)(?: (\S+))? \((.*)\) at (\S+)$")
 
 
 def read_verdicts(text, corner):
@@ -56,11 +56,13 @@ def read_benches(path):
 
 
 # RUNS
-def simulate(bench, corner):
-    out = RUNS / f"{bench}.{corner}"
-    log = RUNS / f"{bench}.{corner}.log"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic",
-               "-j", "1", "--out", str(out)]
+def simulate(bench, corner, extracted):
+    view = "extracted" if extracted else "schematic"
+    out = RUNS / f"{bench}.{corner}.{view}"
+    log = RUNS / f"{bench}.{corner}.{view}.log"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    if not extracted:
+        command.append("--schematic")
     with open(log, "w") as stream:
         process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
         # wait4 rather than wait, to get the CPU of this run and the ngspice under it
@@ -115,18 +117,29 @@ def run_name():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
-    parser.add_argument("--bench", action="append", help="these benches only")
+    parser.add_argument("--bench", action="append",
+                        help="these benches only; a whole-circuit bench of the configuration may be named")
+    parser.add_argument("--crossing", action="append", choices=CROSSINGS, help="these crossings only")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the drawn cells from their extraction, as in signoff/kawmon.toml")
     args = parser.parse_args()
+    known = {bench for _, bench in BENCHES}
     benches = [(block, bench) for block, bench in BENCHES if not args.bench or bench in args.bench]
+    benches += [("kawmon", bench) for bench in args.bench or [] if bench not in known]
+    configured = {bench["name"] for bench in read_benches(CONFIG)}
+    unknown = [bench for _, bench in benches if bench not in configured]
+    if unknown:
+        sys.exit(f"no such bench in {CONFIG}: {', '.join(unknown)}")
+    crossings = args.crossing or CROSSINGS
 
     RUNS.mkdir(parents=True, exist_ok=True)
     name = run_name()
     files = used_files(CONFIG, [bench for _, bench in benches])
     state = tree_state(files)
 
-    runs = [(bench, corner) for _, bench in benches for corner in CROSSINGS]
+    runs = [(bench, corner) for _, bench in benches for corner in crossings]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = dict(zip(runs, pool.map(lambda run: simulate(*run), runs)))
+        results = dict(zip(runs, pool.map(lambda run: simulate(*run, args.extracted), runs)))
     cpu = sum(seconds for _, seconds in results.values())
     print(f"total {cpu:.0f} s CPU over {len(runs)} runs", file=sys.stderr)
 
@@ -135,22 +148,23 @@ def main():
         name += ", edited while the run was going (rerun it)"
         print("cells, benches or configurations changed during the run", file=sys.stderr)
 
-    print(f"Schematic netlists, commit {name}, configuration ``{CONFIG}``.")
+    view = "Extracted front end" if args.extracted else "Schematic netlists"
+    print(f"{view}, commit {name}, configuration ``{CONFIG}``.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")
     print()
-    header = ["block", "bench", "row", "limit"] + CROSSINGS
+    header = ["block", "bench", "row", "limit"] + crossings
     print("   * - " + "\n     - ".join(header))
 
     misses = []
     for block, bench in benches:
-        verdicts = [results[(bench, corner)][0] for corner in CROSSINGS]
+        verdicts = [results[(bench, corner)][0] for corner in crossings]
         names = list(dict.fromkeys(row for corner_verdicts in verdicts for row in corner_verdicts))
         for row in names:
             limit = next(corner_verdicts[row][1] for corner_verdicts in verdicts if row in corner_verdicts)
             entries = [block, bench, row, limit]
-            for corner, corner_verdicts in zip(CROSSINGS, verdicts):
+            for corner, corner_verdicts in zip(crossings, verdicts):
                 value, _, met = corner_verdicts.get(row, ("no row", limit, False))
                 entries.append(value if met else f"{value}, miss")
                 if not met:
