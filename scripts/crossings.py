@@ -60,7 +60,8 @@ def simulate(bench, corner, extracted):
     view = "extracted" if extracted else "schematic"
     out = RUNS / f"{bench}.{corner}.{view}"
     log = RUNS / f"{bench}.{corner}.{view}.log"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", str(out)]
     if not extracted:
         command.append("--schematic")
     with open(log, "w") as stream:
