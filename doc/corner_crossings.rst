@@ -57,10 +57,13 @@ Running
 
 ``make crossings`` builds what ``make all`` builds and then runs ``scripts/crossings.py``. The
 script runs each bench at each crossing through ``signoff sim`` on the schematic, two runs at a
-time with one core each, reads the row verdicts that signoff prints, and prints the results table
-in reStructuredText on stdout. A verdict line it cannot read stops it. Each run
-lands in ``build/crossings/BENCH.CROSSING/``, with signoff's printout beside it in
-``BENCH.CROSSING.log``. ``--bench NAME`` limits the run to the named benches.
+time with one core each and no mismatch samples, reads the row verdicts that signoff prints, and
+prints the results table in reStructuredText on stdout. A verdict line it cannot read stops it.
+Each run lands in ``build/crossings/BENCH.CROSSING.VIEW/``, with signoff's printout beside it in
+``BENCH.CROSSING.VIEW.log``. ``--bench NAME`` limits the run to the named benches and may name any
+bench of the configuration, ``--crossing NAME`` limits the crossings, and ``--extracted``
+simulates the drawn cells from their extraction. ``make crossings-transfer`` runs the transfer
+benches at ss_cold_hv that way.
 
 The configuration is ``crossings/kawmon_crossings.toml``. It includes ``signoff/kawmon.toml`` and
 adds only the four crossings as corners. It must stay out of ``signoff/``, because CI runs every
@@ -372,9 +375,235 @@ Attempts on the new misses
   (``transfer_16v_decay``). The cell was not changed, and the miss is listed in
   ``signoff/pending``.
 
+Transfer at ss_cold_hv, extracted
+---------------------------------
+
+At ss_cold_hv the positive detector reads large steps long, because its full-scale slew ends with
+more current on the high supply, and the one-way loop keeps the overshoot. On the front end as
+drawn at f3dca24, ``signoff sim`` of the crossings configuration read slope_4v_pos_decay +5.78%,
+slope_4v_pos_rect66 +7.23% and slope_16v_pos_rect66 +5.99% against 5%. The diode pair of the
+positive detector is now 0.77 um (mirror ratio 3.1, ``doc/design_notes.rst``). The table below is
+``python3 scripts/crossings.py --extracted --crossing ss_cold_hv`` with the five transfer benches
+named, ``peak_pos_steps`` and ``stability_pos``. The stretch rows (2%) gate nothing and are listed
+with the rest.
+
+Extracted front end, commit d6c0238, configuration ``crossings/kawmon_crossings.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench
+     - row
+     - limit
+     - ss_cold_hv
+   * - kawmon_peak_pos
+     - stability_pos
+     - pos_loop_phase_margin_slow
+     - at least 45 deg
+     - 73.2651
+   * - kawmon_peak_pos
+     - stability_pos
+     - pos_loop_phase_margin_fast
+     - at least 45 deg
+     - 59.624
+   * - kawmon_peak_pos
+     - stability_pos
+     - pos_loop_worst_margin
+     - at least 45 deg
+     - 53.139
+   * - kawmon_peak_pos
+     - stability_pos
+     - pos_loop_slew_margin
+     - at least 70 deg
+     - 56.2537, miss
+   * - kawmon_peak_pos
+     - peak_pos_steps
+     - pos_held_step
+     - at least -1, at most 1 %
+     - -20.5486, miss
+   * - kawmon_peak_pos
+     - peak_pos_steps
+     - pos_hold_shift
+     - at least -0.25, at most 0.25 mV
+     - 0.0906
+   * - kawmon
+     - transfer_4v_decay
+     - slope_4v_pos_decay
+     - at least -5, at most 5 %
+     - 4.7638
+   * - kawmon
+     - transfer_4v_decay
+     - slope_4v_neg_decay
+     - at least -5, at most 5 %
+     - -1.9894
+   * - kawmon
+     - transfer_4v_decay
+     - symmetry_4v_decay
+     - at least -5, at most 5 %
+     - 3.947
+   * - kawmon
+     - transfer_4v_decay
+     - settle_4v_decay
+     - at least 0, at most 300 ns
+     - 81.3905
+   * - kawmon
+     - transfer_4v_decay
+     - slope_4v_pos_decay_stretch
+     - at least -2, at most 2 %
+     - 4.7638, miss
+   * - kawmon
+     - transfer_4v_decay
+     - slope_4v_neg_decay_stretch
+     - at least -2, at most 2 %
+     - -1.9894
+   * - kawmon
+     - transfer_4v_rect66
+     - slope_4v_pos_rect66
+     - at least -5, at most 5 %
+     - 6.0275, miss
+   * - kawmon
+     - transfer_4v_rect66
+     - slope_4v_neg_rect66
+     - at least -5, at most 5 %
+     - 0.0257
+   * - kawmon
+     - transfer_4v_rect66
+     - symmetry_4v_rect66
+     - at least -5, at most 5 %
+     - 3.8475
+   * - kawmon
+     - transfer_4v_rect66
+     - settle_4v_rect66
+     - at least 0, at most 300 ns
+     - 122.8589
+   * - kawmon
+     - transfer_4v_rect66
+     - slope_4v_pos_rect66_stretch
+     - at least -2, at most 2 %
+     - 6.0275, miss
+   * - kawmon
+     - transfer_4v_rect66
+     - slope_4v_neg_rect66_stretch
+     - at least -2, at most 2 %
+     - 0.0257
+   * - kawmon
+     - transfer_16v_rect66
+     - slope_16v_pos_rect66
+     - at least -5, at most 5 %
+     - 4.8435
+   * - kawmon
+     - transfer_16v_rect66
+     - slope_16v_neg_rect66
+     - at least -5, at most 5 %
+     - -0.8462
+   * - kawmon
+     - transfer_16v_rect66
+     - symmetry_16v_rect66
+     - at least -5, at most 5 %
+     - 3.7558
+   * - kawmon
+     - transfer_16v_rect66
+     - settle_16v_rect66
+     - at least 0, at most 300 ns
+     - 122.4671
+   * - kawmon
+     - transfer_16v_rect66
+     - slope_16v_pos_rect66_stretch
+     - at least -2, at most 2 %
+     - 4.8435, miss
+   * - kawmon
+     - transfer_16v_rect66
+     - slope_16v_neg_rect66_stretch
+     - at least -2, at most 2 %
+     - -0.8462
+   * - kawmon
+     - transfer_4v_rect333
+     - slope_4v_pos_rect333
+     - at least -5, at most 5 %
+     - 6.022, miss
+   * - kawmon
+     - transfer_4v_rect333
+     - slope_4v_neg_rect333
+     - at least -5, at most 5 %
+     - 0.0254
+   * - kawmon
+     - transfer_4v_rect333
+     - symmetry_4v_rect333
+     - at least -5, at most 5 %
+     - 3.8428
+   * - kawmon
+     - transfer_4v_rect333
+     - settle_4v_rect333
+     - at least 0, at most 300 ns
+     - 122.2265
+   * - kawmon
+     - transfer_4v_rect333
+     - slope_4v_pos_rect333_stretch
+     - at least -2, at most 2 %
+     - 6.022, miss
+   * - kawmon
+     - transfer_4v_rect333
+     - slope_4v_neg_rect333_stretch
+     - at least -2, at most 2 %
+     - 0.0254
+   * - kawmon
+     - transfer_4v_rect333
+     - baseline_4v_rect333
+     - at least -40, at most 40 mV
+     - 17.1343
+   * - kawmon
+     - transfer_16v_decay
+     - slope_16v_pos_decay
+     - at least -5, at most 5 %
+     - 3.8484
+   * - kawmon
+     - transfer_16v_decay
+     - slope_16v_neg_decay
+     - at least -5, at most 5 %
+     - -2.8258
+   * - kawmon
+     - transfer_16v_decay
+     - symmetry_16v_decay
+     - at least -5, at most 5 %
+     - 4.0539
+   * - kawmon
+     - transfer_16v_decay
+     - settle_16v_decay
+     - at least 0, at most 300 ns
+     - 81.1821
+   * - kawmon
+     - transfer_16v_decay
+     - slope_16v_pos_decay_stretch
+     - at least -2, at most 2 %
+     - 3.8484, miss
+   * - kawmon
+     - transfer_16v_decay
+     - slope_16v_neg_decay_stretch
+     - at least -2, at most 2 %
+     - -2.8258, miss
+
+Missed rows:
+
+- ``pos_loop_slew_margin`` at ss_cold_hv: 56.2537 against at least 70 deg
+- ``pos_held_step`` at ss_cold_hv: -20.5486 against at least -1, at most 1 %
+- ``slope_4v_pos_decay_stretch`` at ss_cold_hv: 4.7638 against at least -2, at most 2 %
+- ``slope_4v_pos_rect66`` at ss_cold_hv: 6.0275 against at least -5, at most 5 %
+- ``slope_4v_pos_rect66_stretch`` at ss_cold_hv: 6.0275 against at least -2, at most 2 %
+- ``slope_16v_pos_rect66_stretch`` at ss_cold_hv: 4.8435 against at least -2, at most 2 %
+- ``slope_4v_pos_rect333`` at ss_cold_hv: 6.022 against at least -5, at most 5 %
+- ``slope_4v_pos_rect333_stretch`` at ss_cold_hv: 6.022 against at least -2, at most 2 %
+- ``slope_16v_pos_decay_stretch`` at ss_cold_hv: 3.8484 against at least -2, at most 2 %
+- ``slope_16v_neg_decay_stretch`` at ss_cold_hv: -2.8258 against at least -2, at most 2 %
+
+slope_4v_pos_rect66 and slope_4v_pos_rect333 still miss here, and stand in ``signoff/pending``
+(``crossing_ss_cold_hv_peak_pos``) with pos_held_step and pos_loop_slew_margin.
+
 Not run here
 ------------
 
-The crossings were not run on extracted layouts, because no block is drawn yet. The harsher
+The block benches of the first table ran on the schematic at d255634, before the front end was
+drawn, and were not run again on the extracted front end. Only the benches of the ss_cold_hv
+table ran extracted. The harsher
 passive crossings (slow devices with low passives at 1.62 V and -40 C, fast devices with high
 passives at 1.62 V and 85 C) were not run.

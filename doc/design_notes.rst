@@ -1335,3 +1335,45 @@ extracted ``peak_pos_steps`` netlist at ff_hot, run in ngspice by hand, did not 
 with the filter capacitor cut to a 1 um cell the step read -34.6%, and with drive's couplings set
 back to those of the previous drawing it read -27.8%. pos_held_step stays open with this figure.
 pos_hold_shift at ss_cold rose from 0.023 to 0.18 mV, inside its 0.25 mV.
+
+Positive detector at slow devices on the high supply
+----------------------------------------------------
+
+At ss devices, -40 C and 1.98 V with high passives (ss_cold_hv), the 4 V positive slope with
+decaying pulses read +5.78% against 5% (``signoff sim`` of ``transfer_4v_decay`` in the crossings
+configuration, extracted front end, at f3dca24). Its readings erred by -20.4, -5.2, -0.7, +1.5 and
++2.7% of themselves from 10 to 90% of full scale, so the fit tilted. At ss_cold, on 1.62 V, the
+same points read -21.9 to -0.1%: the 10% error is the same, and only the large steps differ. With
+66 ps pulses the 4 V positive slope was +7.23% and the 90% reading +5.1% long.
+
+The large steps overshoot where the full-scale slew ends. On the high supply the pass pair stays
+in saturation at full current and copies the diode's current at its full mirror ratio, so the
+slew carries more current into the hold and ends further past the loop's own error
+(pos_loop_slew_margin 60.5 deg at this crossing in the schematic crossings table, against the 70
+that a full-scale step within 1% needs). A
+smaller mirror ratio lowers that current. It must still let the loop regulate 37.5 uA of pass
+current at ss_cold, the locked 125 V/us margin row.
+
+Attempts, each on the extracted front end at ss_cold_hv (positive slope with 66 ps and with
+decaying pulses, 4 V). "Netlist copy" is a plain ngspice rerun of the run folder of ``signoff
+sim`` with the device edited in the extracted netlist.
+
+============================================ ============== ================================
+change                                       66 ps, decay   at the sign-off corners
+============================================ ============== ================================
+source resistor 360 ohm to 1.6 kohm (copy)   +7.26, +5.88%  not run
+diode pair 0.82 um, M = 2.9 (copy)           +5.26, +4.09%  not run
+diode pair 0.95 um, M = 2.5 (drawn)          +3.75, +2.67%  at ss_cold the loop does not
+                                                            regulate 37.5 uA, so the 125 V/us
+                                                            margin row has no figure
+diode pair 0.77 um, M = 3.1 (drawn, kept)    +6.03, +4.76%  every row held; slopes, symmetry
+                                                            and slew margins better
+============================================ ============== ================================
+
+The kept cut reads slope_4v_pos_decay +4.76% at ss_cold_hv, and the 4 V positive slopes with
+100 ns pulses +6.03% (66 ps) and +6.02% (333 ps), which stay open (``doc/corner_crossings.rst``).
+At the sign-off corners (spec check of ``signoff run signoff/kawmon.toml`` at a58d55d) the
+positive slopes are +0.17 to +3.17%, the symmetry at 90% -0.71 to +4.15%, the slew margin 51.4 to
+58.3 deg against 49.1 to 55.9 before, and pos_held_step -28.0% at ff_hot against -27.8% before.
+The 125 V/us margin at ss_cold is 67.3 deg, with the loop's crossover at 37.5 uA down to 55 MHz
+from 106 MHz at 23 uA, so the mirror ratio has little room below 3.1.

@@ -122,7 +122,7 @@ Checks and figures
 ------------------
 
 The whole ``signoff run`` of each cell's configuration gave these figures, at ab75285 for the
-divider and the negative detector and at f0c567b for the positive detector:
+divider and the negative detector and at a58d55d for the positive detector:
 
 ================ ============ ========= ======== =================== ======================
 cell             area (um2)   DRC       LVS      wiring (fF, Magic)  locked row (extracted)

@@ -25,7 +25,7 @@ reading just after arm, so the detector and buffer offsets cancel.
 ## Results
 
 Every figure below comes from the spec check of one `signoff run signoff/kawmon.toml` at commit
-f0c567b, with the divider and both detectors simulated from their capacitance-only extraction and
+a58d55d, with the divider and both detectors simulated from their capacitance-only extraction and
 the buffer and the bias from their schematics, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). The droop rows run at 85 C
 at every corner, and the mismatch rows take 10 fixed-seed samples at tt. "Worst" is the corner or
@@ -35,30 +35,30 @@ row's extracted figure beside its schematic one.
 | figure | limit | tt | worst | state |
 |---|---|---|---|---|
 | +-50% readings within 5%, both ranges | 4 of 4 | 4 (+124.0, -125.2, +123.6, -124.6 mV against +-125 mV) | 4 at every corner | met |
-| slope, 100 ns pulses, 333 ps rise, 4 V (pos, neg) | +-5% | +1.17%, +0.31% | +3.79% (pos) at ss_cold | met |
-| slope, 100 ns pulses, 333 ps rise, 16 V (pos, neg) | +-5% | +0.73%, -0.02% | +3.89% (pos) at ff_hot | met |
-| slope, 100 ns pulses, 66 ps rise, 4 V and 16 V | +-5% | within 0.03 points of 333 ps | +3.79% (4 V pos) at ss_cold | met |
-| slope, decaying pulses, 4 V (pos, neg) | +-5% | +1.69%, -1.32% | -4.33% (neg) at ss_cold | met |
-| slope, decaying pulses, 16 V (pos, neg) | +-5% | +1.51%, -1.56% | -5.16% (neg) at ss_cold | neg open |
-| slope under mismatch, 333 ps (4 V pos, neg; 16 V pos, neg) | +-5% | | +4.17%, +1.78%, +3.75%, +1.39% | met |
-| symmetry under mismatch, 333 ps, 4 V and 16 V | +-5% | | +2.85%, +2.85% | met |
-| symmetry at 90%, 100 ns pulses, 4 V and 16 V | +-5% | +0.47%, +0.47% (333 ps) | +3.13% (4 V, 66 ps) at ss_cold | met |
-| symmetry at 90%, decaying pulses, 4 V and 16 V | +-5% | +0.07%, +0.21% | +4.79% (16 V) at ss_cold | met |
+| slope, 100 ns pulses, 333 ps rise, 4 V (pos, neg) | +-5% | +0.60%, +0.31% | +3.16% (pos) at ss_cold | met |
+| slope, 100 ns pulses, 333 ps rise, 16 V (pos, neg) | +-5% | +0.17%, -0.02% | +2.83% (pos) at ff_hot | met |
+| slope, 100 ns pulses, 66 ps rise, 4 V and 16 V | +-5% | within 0.02 points of 333 ps | +3.17% (4 V pos) at ss_cold | met |
+| slope, decaying pulses, 4 V (pos, neg) | +-5% | +0.78%, -1.32% | -4.33% (neg) at ss_cold | met |
+| slope, decaying pulses, 16 V (pos, neg) | +-5% | +0.57%, -1.56% | -5.16% (neg) at ss_cold | neg open |
+| slope under mismatch, 333 ps (4 V pos, neg; 16 V pos, neg) | +-5% | | +3.07%, +1.78%, +2.60%, +1.39% | met |
+| symmetry under mismatch, 333 ps, 4 V and 16 V | +-5% | | +1.96%, -1.96% | met |
+| symmetry at 90%, 100 ns pulses, 4 V and 16 V | +-5% | -0.13%, -0.14% (333 ps) | +2.67% (4 V, 66 ps) at ss_cold | met |
+| symmetry at 90%, decaying pulses, 4 V and 16 V | +-5% | -0.71%, -0.61% | +4.15% (16 V) at ss_cold | met |
 | reading within 98%, 100 ns pulses | 300 ns | 114 ns | 125 ns at ss_cold | met |
-| reading within 98%, decaying pulses | 300 ns | 84 ns | 139 ns at ff_hot | met |
-| shift after a supply burst, hold after a +-90% event | +-4 mV | 0.010 mV | 0.077 mV (16 V neg) at ff_hot | met |
-| shift after a supply burst, holds idle at their baselines | +-4 mV | -3.26 mV (neg) | -3.77 mV (16 V neg) at ss_cold; pos 0.99 mV at ff_hot | met |
+| reading within 98%, decaying pulses | 300 ns | 84 ns | 140 ns at ff_hot | met |
+| shift after a supply burst, hold after a +-90% event | +-4 mV | under 0.01 mV | 0.076 mV (16 V neg) at ff_hot | met |
+| shift after a supply burst, holds idle at their baselines | +-4 mV | -3.26 mV (neg) | -3.77 mV (16 V neg) at ss_cold; pos 1.00 mV at ff_hot | met |
 | droop over 100 us at 85 C | +-10 mV | -0.50 mV (neg) | -0.51 mV at ss_cold | met |
-| droop over 1 ms at 85 C (stretch) | +-10 mV | -4.84 mV (neg) | -5.05 mV at ss_cold | met |
+| droop over 1 ms at 85 C (stretch) | +-10 mV | -4.86 mV (neg) | -5.05 mV at ss_cold | met |
 | supply current while armed | 130 uA | 104.6 uA | | met |
 | buffer phase margin, gain margin | 45 deg, 10 dB | 75.0 deg, 39.8 dB | 69.5 deg at ff_hot, 38.1 dB at ss_cold | met |
-| detector loop phase margin, 0.1 and 125 V/us, broken loop | 45 deg | pos 77.9 / 53.3, neg 48.9 / 70.2 deg | 48.5 deg (pos, fast, ff_hot) | met |
-| detector loop, worst margin over the pass current | 45 deg | pos 50.6, neg 48.9 deg | 48.0 deg (pos) at ff_hot | met |
-| detector loop where a full-scale step ends its slew | 70 deg | pos 52.3, neg 72.5 deg | 49.1 deg (pos) at ff_hot | pos open |
-| held step over store step, detector alone, every point | +-1% | pos -22.9%, neg -1.77% | -27.8% (pos, decaying 10%) at ff_hot | open |
+| detector loop phase margin, 0.1 and 125 V/us, broken loop | 45 deg | pos 78.0 / 56.2, neg 48.9 / 70.2 deg | 48.9 deg (neg, slow, tt) | met |
+| detector loop, worst margin over the pass current | 45 deg | pos 52.5, neg 48.9 deg | 48.9 deg (neg) at tt | met |
+| detector loop where a full-scale step ends its slew | 70 deg | pos 54.6, neg 72.5 deg | 51.4 deg (pos) at ff_hot | pos open |
+| held step over store step, detector alone, every point | +-1% | pos -23.0%, neg -1.77% | -28.0% (pos, decaying 10%) at ff_hot | open |
 | a +100% reading kept through a +10% event with no re-arm, each hold and range | +-2.5 mV | under 0.002 mV | -0.004 mV at ff_hot | met |
 | a 4 V reading after a 16 V arm against one before it | +-1% | 0.00%, 0.00% | -0.023% (neg) at ss_cold | met |
-| baseline step between idle arms 300 us apart | +-3 mV | -0.016 mV (pos) | | met |
+| baseline step between idle arms 300 us apart | +-3 mV | +0.018 mV (pos) | | met |
 | bias current after 1 us and 1 ms ramps | 0.95 to 1.05 | 1.00, 1.00 | 1.00 | met |
 | sequencer checks, failures, unknowns after reset | >= 100, 0, 0 | 20585, 0, 0 | | met |
 | baseline after arm against vrest | +-40 mV | 6.6 mV | 29.2 mV at ss_cold | met |
@@ -72,7 +72,7 @@ low-pass so that a supply burst cannot switch it off. At the sign-off corners ev
 slope, symmetry, settling and burst row of the whole circuit is met, except the 16 V negative
 slope with decaying pulses at ss_cold (-5.16%). The positive detector's 10% steps read short (its
 decaying 10% step by -22 to -28%), which leaves the +10% reading after a -100% event open, and
-its margin where a full-scale step ends its slew is 49 to 56 degrees against 70. Each arm presets
+its margin where a full-scale step ends its slew is 51 to 58 degrees against 70. Each arm presets
 the far plates of the 16 V array and releases them one clock before the holds, so store has
 settled when the detectors acquire it, also in the first arm after a range change.
 `signoff/pending` lists every open row with its figure and reason. The crossings outside CI
