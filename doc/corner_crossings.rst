@@ -308,7 +308,12 @@ same causes:
   worst case is the 10% rectangular step, which reads +3.0% long next to the low loop margin
   described below.
 
-The others are new at the crossings.
+The others are new at the crossings. Two rows that the table does not hold fail at ff_hot_lv as
+well, from the figures below. The full-scale hold's leak of 183 pA is 73 mV over 100 us on
+0.25 pF, so ``droop_pos`` fails there against 10 mV, although the droop bench was not run. The
+decaying 90% step reads about 8% short in ``peak_pos_steps``, so ``symmetry_4v_decay`` and
+``symmetry_16v_decay`` fail there at about -8% against 5%, although the transfer benches were not
+run at this crossing.
 
 Positive detector at ff_hot_lv
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -2,15 +2,22 @@
 
 kawmon is a pulse-magnitude recorder for the pads of a SKY130 image-sensor chip, built as
 transistor-level analog IP. It holds the peak of the last discharge on a pad, for each polarity,
-in a 4 V and a 16 V full-scale range, to within 5% with no trim. The chip's housekeeping ADC
-reads it through one buffer every 100 us.
+in a 4 V and a 16 V full-scale range. With no trim, the transfer slope fitted over 10 to 90% of
+full scale is within 5% of nominal, and equal and opposite pulses at 90% of full scale read within
+5% of each other. The chip's housekeeping ADC reads it through one buffer every 100 us.
 
 A capacitive divider of MIM cells scales the event at the sense electrode to ±0.25 V about a
 1.0 V rest level on a floating storage node: 16:1 in the 4 V range, 64:1 in the 16 V range, where
 a range switch grounds the far plates of a second array. Two one-way peak detectors follow the
 storage node, one charging its hold upward and one discharging its hold downward. Each arm ends
 with both detectors acquiring the rest level, and every reading is taken against the buffer's
-reading just after arm, so the detector and buffer offsets cancel.
+reading just after arm, so the detector and buffer offsets cancel to within the fit offsets that
+the transfer benches print (`offset_pos_mv`, `offset_neg_mv`). The worst of them, on the extracted
+front end in the spec check at a58d55d, is -9.1 mV (3.7% of full scale) for the positive detector
+and +2.0 mV (0.8%) for the negative one, both with decaying pulses in the 16 V range at ff_hot.
+Single readings near 10% of full scale are therefore not held to 5% of themselves, and small
+positive readings read short, as the positive detector's 10% steps do (`pos_held_step` in
+`signoff/pending`).
 
 ```
             kawmon_divider                     kawmon_peak_pos
@@ -66,17 +73,21 @@ row's extracted figure beside its schematic one.
 
 Both detectors drive their pass pairs in current mode: the drive node carries a diode that the pass
 pair mirrors and a defined resistor, so a small step turns the pass device on within tens of
-nanoseconds, and each acquisition ends at a defined pass current. At ff_hot the positive
-detector's acquisitions end on a drive-gated shunt, whose gate follows drive through a 50 ns
-low-pass so that a supply burst cannot switch it off. At the sign-off corners every function,
-slope, symmetry, settling and burst row of the whole circuit is met, except the 16 V negative
-slope with decaying pulses at ss_cold (-5.16%). The positive detector's 10% steps read short (its
-decaying 10% step by -22 to -28%), which leaves the +10% reading after a -100% event open, and
-its margin where a full-scale step ends its slew is 51 to 58 degrees against 70. Each arm presets
-the far plates of the 16 V array and releases them one clock before the holds, so store has
-settled when the detectors acquire it, also in the first arm after a range change.
-`signoff/pending` lists every open row with its figure and reason. The crossings outside CI
-(`make crossings`) are in `doc/corner_crossings.rst`.
+nanoseconds, and each acquisition ends at a defined pass current. At ff_hot the positive detector's
+acquisitions end on a drive-gated shunt, whose gate follows drive through a 50 ns low-pass so that
+a supply burst cannot switch it off. At the sign-off corners every function, slope, symmetry,
+settling and burst row of the whole circuit is met, except the 16 V negative slope with decaying
+pulses at ss_cold (-5.16%). The positive detector's 10% steps read short (its decaying 10% step by
+-22 to -28%), which leaves the +10% reading after a -100% event open, and its margin where a
+full-scale step ends its slew is 51 to 58 degrees against 70. The positive detector's rows also
+miss at two crossings outside CI, as `signoff/pending` lists. With slow devices at -40 C and 1.98 V
+its 4 V slopes with 100 ns pulses read +6.0% (extracted front end). With fast devices at 85 C and
+1.62 V its acquisition after the kick overshoots, its full-scale hold leaks, and the droop and
+decaying-pulse symmetry rows fail there (schematic, d255634). Each arm presets the far plates of
+the 16 V array and releases them one clock before the holds, so store has settled when the
+detectors acquire it, also in the first arm after a range change. `signoff/pending` lists every
+open row with its figure and reason. The crossings outside CI (`make crossings`) are in
+`doc/corner_crossings.rst`.
 
 ![Transfer at tt](doc/transfer_tt.png)
 
@@ -147,11 +158,12 @@ and the benches run it in ngspice through d_cosim.
   event is not masked by a larger earlier one. While idle it re-arms at least every 300 us,
   because leakage in the direction a detector cannot correct builds up on its hold (budget 8 pA
   on 0.25 pF at 85 C, which is 10 mV in 300 us).
-- Events beyond full scale (`far_plates` bench): a -16 V event in the 4 V range leaves hold_pos
-  within 0.3 mV, and a +32 V event in the 16 V range leaves hold_neg within 0.5 mV, at every
-  corner. A -32 V event in the 16 V range leaves hold_pos 3.6 mV high at ff_hot, which is open in
-  `signoff/pending`. A positive event beyond full scale in the 4 V range is not benched. Far
-  beyond full scale the storage node's junctions clamp, and the next arm restores the monitor.
+- Events beyond full scale (`far_plates` bench, extracted front end, spec check at a58d55d): a
+  -16 V event in the 4 V range leaves hold_pos within 0.45 mV, a +32 V event in the 16 V range
+  leaves hold_neg within 0.15 mV, and a -32 V event in the 16 V range leaves hold_pos within
+  0.43 mV, at every corner. A positive event beyond full scale in the 4 V range is not benched.
+  Far beyond full scale the storage node's junctions clamp, and the next arm restores the
+  monitor.
 
 ## Layout of the repository
 
